@@ -1,0 +1,42 @@
+CORNERS := tt ss_cold ff_hot
+SEEDS := 1 2
+CORNER ?= tt
+SEED ?= 1
+CONFIG := signoff/readout.toml
+PYTHON ?= python3
+export PDK ?= ihp-sg13g2
+
+.PHONY: sim cal test pytest logic cosim check-corner check-seed clean
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+
+check-seed:
+	@case " $(SEEDS) " in *" $(SEED) "*) ;; *) echo "make: no seed '$(SEED)'; the cal bench draws seeds: $(SEEDS)" >&2; exit 2;; esac
+
+build/cosim/cal_ctrl.so: rtl/cal_ctrl.sv scripts/build_cosim.sh
+	sh scripts/build_cosim.sh
+
+cosim: build/cosim/cal_ctrl.so
+
+# conversion at +16 g: density, prediction, error, power, trim code, swings
+sim: check-corner cosim
+	signoff sim $(CONFIG) conv_p16 --corner $(CORNER) --out build/signoff/sim-$(CORNER)
+
+# calibration at +16 g on one mismatch draw: trim code, offset before and after trim
+cal: check-corner check-seed cosim
+	signoff sim $(CONFIG) cal --corner $(CORNER) --samples 1 --seed $(SEED) --out build/signoff/cal-$(CORNER)-$(SEED)
+
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/cal_ctrl_tb.vvp rtl/cal_ctrl.sv benches/cal_ctrl_tb.sv
+	vvp -n build/logic/cal_ctrl_tb.vvp
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: pytest cosim
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+.include ../top/readout_core.spice
+
+* RUN
+* 2 frames of reset, 187 of calibration, 1 of reset and 161 of conversion, then a margin
+.save v(frame) v(done) v(bs) v(xcore.int1p) v(xcore.int1n) v(xcore.int2p) v(xcore.int2n)
++ v(xcore.dacp) v(xcore.dacn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd) v(vdd)
+.control
+set num_threads=1
+tran 61.03515625n 357u
+meas tran idd avg i(vvdd) from=200u to=340u
+meas tran vsup avg v(vdd) from=200u to=340u
+let power_mw = -1000*idd*vsup
+echo power_mw = $&power_mw
+linearize v(frame) v(done) v(bs) v(xcore.int1p) v(xcore.int1n) v(xcore.int2p) v(xcore.int2n) v(xcore.dacp) v(xcore.dacn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+let frame = v(frame)
+let done = v(done)
+let bs = v(bs)
+let int1p = v(xcore.int1p)
+let int1n = v(xcore.int1n)
+let int2p = v(xcore.int2p)
+let int2n = v(xcore.int2n)
+let dacp = v(xcore.dacp)
+let dacn = v(xcore.dacn)
+let trim4 = v(trim4)
+let trim3 = v(trim3)
+let trim2 = v(trim2)
+let trim1 = v(trim1)
+let trim0 = v(trim0)
+set wr_singlescale
+set wr_vecnames
+wrdata conv.txt frame done bs int1p int1n int2p int2n dacp dacn trim0 trim1 trim2 trim3 trim4
+.endc

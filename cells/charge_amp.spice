@@ -1,0 +1,28 @@
+* Charge amplifier on the proof mass, one OTA with a replica input
+.subckt charge_amp VDD VSS MASS OUTP OUTN IB VCMI VCMO CONNECT RESET RESETN RESETE PH1 PH2
+xota VDD VSS inp inn OUTP OUTN IB VCMO PH1 PH2 ota_fc
+
+* MASS SWITCH AND ITS DUMMY
+* Ron about 280 Ohm at ss_cold, 1.08 V, with MASS at 0.25 V
+xsw_mass MASS CONNECT inn VSS sg13_lv_nmos w=8u l=0.13u
+* Same switch on the replica side, so its channel charge lands on both inputs alike
+xsw_dummy rpl CONNECT inp VSS sg13_lv_nmos w=8u l=0.13u
+xcrep rpl VSS cap_cmim w=42.4u l=42.4u  $ 2.7 pF, the summing node's own capacitance
+
+* FEEDBACK CAPACITORS
+xcfp inn OUTP cap_cmim w=25.7u l=25.7u  $ 1 pF
+xcfn inp OUTN cap_cmim w=25.7u l=25.7u
+
+* RESET
+* The outputs are shorted to each other, not tied to VCMO, so the CMFB sets their level and nothing fights it.
+* The input switches open on the early edge, so the output switch injects nothing that stays.
+xrs_inn inn RESETE VCMI VSS sg13_lv_nmos w=2u l=0.13u
+xrs_inp inp RESETE VCMI VSS sg13_lv_nmos w=2u l=0.13u
+xro_n OUTP RESET OUTN VSS sg13_lv_nmos w=1u l=0.13u
+xro_p OUTP RESETN OUTN VDD sg13_lv_pmos w=2u l=0.13u
+
+* WIRING ESTIMATE
+cw1 inn VSS 20f
+cw2 inp VSS 20f
+cw3 rpl VSS 20f
+.ends charge_amp

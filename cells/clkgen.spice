@@ -1,0 +1,137 @@
+* Slot generator: two-bit Johnson counter, non-overlap gap, early phases, chop and frame
+.subckt clkgen VDD VSS CLK RST_N PA PAN PAE PB PBN PC PCN PCE PD PDN PH1 PH1N PH2 PH2N PH2E
++ CHOP CHOPN FRAME
+
+* DELAY TAPS
+* long-channel inverters on 40 fF: about 2 ns a tap at tt, and all taps track over corners
+xd1n t1b CLK VSS VSS sg13_lv_nmos w=0.5u l=2u
+xd1p t1b CLK VDD VDD sg13_lv_pmos w=1u l=2u
+xc1 t1b VSS cap_cmim w=5.1u l=5.1u
+xd2n t2 t1b VSS VSS sg13_lv_nmos w=0.5u l=2u
+xd2p t2 t1b VDD VDD sg13_lv_pmos w=1u l=2u
+xc2 t2 VSS cap_cmim w=5.1u l=5.1u
+xd3n t3b t2 VSS VSS sg13_lv_nmos w=0.5u l=2u
+xd3p t3b t2 VDD VDD sg13_lv_pmos w=1u l=2u
+xc3 t3b VSS cap_cmim w=5.1u l=5.1u
+
+* GAP
+* en is low from each rising CLK edge until the third tap, about 6 ns
+xen1 en CLK en1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xen2 en1 t3b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xen3 en CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xen4 en t3b VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* COUNTER CLOCK
+* the counter steps on the middle tap, inside the gap, and is held in reset
+xkg1 ckb t2 kg1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xkg2 kg1 RST_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xkg3 ckb t2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xkg4 ckb RST_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xkg5 ck ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xkg6 ck ckb VDD VDD sg13_lv_pmos w=1u l=0.13u
+xrst rst RST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xrstp rst RST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* JOHNSON COUNTER: A=00 B=01 C=11 D=10 (q1 q0)
+xq0 q1n ck ckb RST_N q0 q0n VDD VSS clkgen_dff
+xq1 q0 ck ckb RST_N q1 q1n VDD VSS clkgen_dff
+* chop steps at the start of slot C, so it is steady through the next A and B
+xch chopn q1 q1n RST_N chop chopn VDD VSS clkgen_dff
+
+* SLOT A (true, complement, early)
+xa1 pab q1n a1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xa2 a1 q0n a2 VSS sg13_lv_nmos w=0.5u l=0.13u
+xa3 a2 en VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xa4 pab q1n VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xa5 pab q0n VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xa6 pab en VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xa7 PAE pab VSS VSS sg13_lv_nmos w=1u l=0.13u
+xa8 PAE pab VDD VDD sg13_lv_pmos w=2u l=0.13u
+xa9 PAN PAE VSS VSS sg13_lv_nmos w=1u l=0.13u
+xa10 PAN PAE VDD VDD sg13_lv_pmos w=2u l=0.13u
+xa11 PA PAN VSS VSS sg13_lv_nmos w=1u l=0.13u
+xa12 PA PAN VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* SLOT B
+xb1 PBN q1n b1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xb2 b1 q0 b2 VSS sg13_lv_nmos w=0.5u l=0.13u
+xb3 b2 en VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xb4 PBN q1n VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xb5 PBN q0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xb6 PBN en VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xb7 PB PBN VSS VSS sg13_lv_nmos w=1u l=0.13u
+xb8 PB PBN VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* SLOT C, held on in reset with H2 so that both charge amplifiers reset and every CMFB node is defined
+xc1n pcb q1 c1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xc2n c1 q0 c2 VSS sg13_lv_nmos w=0.5u l=0.13u
+xc3n c2 en VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xc4n pcb rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xc5p pcb q1 cr VDD sg13_lv_pmos w=0.5u l=0.13u
+xc6p pcb q0 cr VDD sg13_lv_pmos w=0.5u l=0.13u
+xc7p pcb en cr VDD sg13_lv_pmos w=0.5u l=0.13u
+xc8p cr rst VDD VDD sg13_lv_pmos w=1u l=0.13u
+xc9 PCE pcb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xc10 PCE pcb VDD VDD sg13_lv_pmos w=2u l=0.13u
+xc11 PCN PCE VSS VSS sg13_lv_nmos w=1u l=0.13u
+xc12 PCN PCE VDD VDD sg13_lv_pmos w=2u l=0.13u
+xc13 PC PCN VSS VSS sg13_lv_nmos w=1u l=0.13u
+xc14 PC PCN VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* SLOT D
+xdd1 PDN q1 dd1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xdd2 dd1 q0n dd2 VSS sg13_lv_nmos w=0.5u l=0.13u
+xdd3 dd2 en VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdd4 PDN q1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xdd5 PDN q0n VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xdd6 PDN en VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xdd7 PD PDN VSS VSS sg13_lv_nmos w=1u l=0.13u
+xdd8 PD PDN VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* HALF FRAMES: H1 = A or B, H2 = C or D (early too)
+xh1 PH1N q1n h1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xh2 h1 en VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xh3 PH1N q1n VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xh4 PH1N en VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xh5 PH1 PH1N VSS VSS sg13_lv_nmos w=1u l=0.13u
+xh6 PH1 PH1N VDD VDD sg13_lv_pmos w=2u l=0.13u
+xh7 ph2b q1 h7 VSS sg13_lv_nmos w=0.5u l=0.13u
+xh8 h7 en VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xh9 ph2b rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xh10 ph2b q1 hr VDD sg13_lv_pmos w=0.5u l=0.13u
+xh11 ph2b en hr VDD sg13_lv_pmos w=0.5u l=0.13u
+xh12 hr rst VDD VDD sg13_lv_pmos w=1u l=0.13u
+xh13 PH2E ph2b VSS VSS sg13_lv_nmos w=1u l=0.13u
+xh14 PH2E ph2b VDD VDD sg13_lv_pmos w=2u l=0.13u
+xh15 PH2N PH2E VSS VSS sg13_lv_nmos w=1u l=0.13u
+xh16 PH2N PH2E VDD VDD sg13_lv_pmos w=2u l=0.13u
+xh17 PH2 PH2N VSS VSS sg13_lv_nmos w=1u l=0.13u
+xh18 PH2 PH2N VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* CHOP AND FRAME DRIVERS
+xo1 CHOPN chop VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xo2 CHOPN chop VDD VDD sg13_lv_pmos w=1u l=0.13u
+xo3 CHOP CHOPN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xo4 CHOP CHOPN VDD VDD sg13_lv_pmos w=1u l=0.13u
+xo5 fr q1n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xo6 fr q1n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xo7 FRAME fr VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xo8 FRAME fr VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+.ends clkgen
+
+* Master-slave flip-flop with weak keepers; RB low clears Q while CK is held low
+.subckt clkgen_dff D CK CKB RB Q QN VDD VSS
+xm1 D CKB m VSS sg13_lv_nmos w=0.3u l=0.13u
+xm2 D CK m VDD sg13_lv_pmos w=0.3u l=0.13u
+xm3 mb m VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xm4 mb m VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xm5 m mb VSS VSS sg13_lv_nmos w=0.15u l=1u  $ keeper, weak enough to be overdriven
+xm6 m mb VDD VDD sg13_lv_pmos w=0.15u l=1u
+xs1 mb CK QN VSS sg13_lv_nmos w=0.3u l=0.13u
+xs2 mb CKB QN VDD sg13_lv_pmos w=0.3u l=0.13u
+xs3 Q QN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xs4 Q QN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xs5 QN Q VSS VSS sg13_lv_nmos w=0.15u l=1u
+xs6 QN Q VDD VDD sg13_lv_pmos w=0.15u l=1u
+xr1 QN RB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+.ends clkgen_dff
