@@ -6,7 +6,7 @@ CONFIG := signoff/readout.toml
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
-.PHONY: sim cal test pytest logic cosim check-corner check-seed clean
+.PHONY: sim cal test pytest logic cosim vth check-corner check-seed clean
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
@@ -21,11 +21,11 @@ cosim: build/cosim/cal_ctrl.so
 
 # conversion at +16 g: density, prediction, error, power, trim code, swings
 sim: check-corner cosim
-	signoff sim $(CONFIG) conv_p16 --corner $(CORNER) --out build/signoff/sim-$(CORNER)
+	signoff sim $(CONFIG) conv_p16 -D budget=signoff/budget-full.toml --corner $(CORNER) --out build/signoff/sim-$(CORNER)
 
-# calibration at +16 g on one mismatch draw: trim code, offset before and after trim
+# calibration at +16 g on the two mismatch samples of draw SEED: trim code, offset before and after trim
 cal: check-corner check-seed cosim
-	signoff sim $(CONFIG) cal --corner $(CORNER) --samples 1 --seed $(SEED) --out build/signoff/cal-$(CORNER)-$(SEED)
+	signoff sim $(CONFIG) cal -D budget=signoff/budget-full.toml --corner $(CORNER) --samples 2 --seed $(SEED) --out build/signoff/cal-$(CORNER)-$(SEED)
 
 logic:
 	mkdir -p build/logic
@@ -40,3 +40,9 @@ test: pytest cosim
 
 clean:
 	rm -rf build
+
+# sg13_lv threshold at ss_cold, for sizing the mid-rail switches
+vth:
+	mkdir -p build/vth
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/char/vth.sp build/vth/
+	cd build/vth && ngspice -b vth.sp

@@ -355,8 +355,9 @@ module cal_ctrl_tb;
       assert_reset($sformatf("reset in mode %0d", m));
     end
 
-    $display("searches = %0d, checks = %0d, worst residual = %0.6f steps", searches, checks,
-             worst_residual);
+    $display("searches = %0d", searches);
+    $display("checks = %0d", checks);
+    $display("worst_residual_steps = %0.6f", worst_residual);
     $display("failures = %0d", failures);
     $finish(0);
   end

@@ -10,20 +10,22 @@ cpad_n stn 0 1.5p
 cpad_m mass 0 1.5p
 
 * TIMING
-.param tslot=244.140625n tframe={4*tslot} trelease={2*tframe+tslot/2}
+.param tslot=244.140625n tframe={4*tslot} trelease={tframe/2}
 
 * SUPPLY, REFERENCES, CLOCK
-vvdd vdd 0 {vdd}
+* supplies and references ramp up from zero in 200 ns, so the run starts from power-up
+vvdd vdd 0 pwl(0 0 200n {vdd})
 vvss vss 0 0
-vref1 vref1_src 0 {vref1}
+vref1 vref1_src 0 pwl(0 0 200n {vref1})
 rref1 vref1_src vref1 100
 cref1 vref1 0 20p
-vref2 vref2_src 0 {vref2}
+vref2 vref2_src 0 pwl(0 0 200n {vref2})
 rref2 vref2_src vref2 100
 cref2 vref2 0 20p
 vclk clk_src 0 pulse(0 {vdd} {tslot/2} 1n 1n {tslot/2-1n} {tslot})
 rclk clk_src clk 50
-* rst_n is pulsed at the start so that the logic sees a reset edge
+cpad_clk clk 0 1p
+* rst_n is pulsed at the start so that the logic sees a reset edge, and released midway between clock edges
 vrst rst_n 0 pwl(0 0 2n 0 3n {vdd} 5n {vdd} 6n 0 {trelease} 0 {trelease+1n} {vdd})
 
 * CORE

@@ -8,22 +8,23 @@ cpad_n stn 0 1.5p
 cpad_m mass 0 1.5p
 
 * TIMING
-* integrators held for 3 frames, code 0 for 10, one frame of reset, code 31 for 10
+* FRAME rises 3.5 slots after time zero; the integrator resets end 10 ns after FRAME edges 6 and 17
 .param tslot=244.140625n tframe={4*tslot}
-.param trst1={3*tframe+2*tslot+10n} tcode={13*tframe+2*tslot+10n} trst2={14*tframe+2*tslot+10n}
+.param trst1={3.5*tslot+6*tframe+10n} tcode={3.5*tslot+16*tframe+10n} trst2={3.5*tslot+17*tframe+10n}
 
 * SUPPLY, REFERENCES, CLOCK
-vvdd vdd 0 {vdd}
+vvdd vdd 0 pwl(0 0 200n {vdd})
 vvss vss 0 0
-vref1 vref1_src 0 {vref1}
+vref1 vref1_src 0 pwl(0 0 200n {vref1})
 rref1 vref1_src vref1 100
 cref1 vref1 0 20p
-vref2 vref2_src 0 {vref2}
+vref2 vref2_src 0 pwl(0 0 200n {vref2})
 rref2 vref2_src vref2 100
 cref2 vref2 0 20p
 vclk clk_src 0 pulse(0 {vdd} {tslot/2} 1n 1n {tslot/2-1n} {tslot})
 rclk clk_src clk 50
-vrst rst_n 0 pwl(0 0 {tslot/4} 0 {tslot/4+1n} {vdd})
+cpad_clk clk 0 1p
+vrst rst_n 0 pwl(0 0 {tframe/2} 0 {tframe/2+1n} {vdd})
 
 * FORCED LOGIC LEVELS, 1 ns EDGES
 vcal cal 0 {vdd}
@@ -44,7 +45,7 @@ xcore vdd vss clk rst_n vref1 vref2 stp stn mass bs frame
 .save v(frame) v(intrst) v(xcore.int1p) v(xcore.int1n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .control
 set num_threads=1
-tran 61.03515625n 24.42u
+tran 61.03515625n 27.35u 0 10n
 linearize v(frame) v(intrst) v(xcore.int1p) v(xcore.int1n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let frame = v(frame)
 let intrst = v(intrst)

@@ -37,7 +37,7 @@ vround round 0 0
 xbias vdd vss ib1 ib2 ib3 ib4 vcmi vcmo bias_gen
 
 * EXCITATION
-xdrv vdd vss vref1 vref2 stp stn calp caln ph1 pb pbn pc chop chopn cal fben sense_drive
+xdrv vdd vss vref1 vref2 stp stn calp caln ph1 ph2 pb pbn pc chop chopn cal fben sense_drive
 xpair vss mass calp caln cal calb cal_pair
 xtrim vdd vss vref1 mass trim4 trim3 trim2 trim1 trim0 round pb pbn chop chopn trim_dac
 

@@ -1,6 +1,6 @@
-stage_ac: converter stage loop gain, amplifying in slot B and holding into C1 in slot C, at +16 g
+stage_ac: converter stage loop gain, amplifying in slot B and holding into C1 in slot D, at +16 g
 .param accel=16
-.param slot_b=1 slot_c=0 chop_state=0
+.param slot_b=1 chop_state=0
 .param drive_in=0 drive_out=0
 .include stage.inc
 
@@ -10,13 +10,13 @@ vpan pan 0 {vdd}
 vpae pae 0 0
 vpb pb 0 {vdd*slot_b}
 vpbn pbn 0 {vdd*(1-slot_b)}
-vpc pc 0 {vdd*slot_c}
-vpcn pcn 0 {vdd*(1-slot_c)}
-vpce pce 0 {vdd*slot_c}
+vpc pc 0 0
+vpcn pcn 0 {vdd}
+vpce pce 0 0
 vph1 ph1 0 {vdd*slot_b}
-vph2 ph2 0 {vdd*slot_c}
-vph2n ph2n 0 {vdd*(1-slot_c)}
-vph2e ph2e 0 {vdd*slot_c}
+vph2 ph2 0 {vdd*(1-slot_b)}
+vph2n ph2n 0 {vdd*slot_b}
+vph2e ph2e 0 {vdd*(1-slot_b)}
 vchop chop 0 {vdd*chop_state}
 vchopn chopn 0 {vdd*(1-chop_state)}
 vintrst intrst 0 0
@@ -25,6 +25,9 @@ vfbsign fbsign 0 0
 vvdd vdd 0 {vdd}
 
 * OPERATING POINT
+* Plates that no switch holds in this slot float at DC. 1 TOhm from every node to ground
+* gives them a level and is negligible above 100 Hz.
+.option rshunt=1e12
 * Summing nodes and CMFB control nodes hold only charge. Each gets a DC path through 1 TH,
 * which is open at every analysed frequency. A CMFB node is held where its switched
 * capacitors settle, output common mode less VCMO plus vbn.
@@ -57,7 +60,6 @@ let shown = 0
 
 foreach hold 0 1
   alterparam slot_b = {1-$hold}
-  alterparam slot_c = $hold
 
   * OPERATING POINT CHECK
   alterparam drive_in = 0
@@ -101,12 +103,14 @@ foreach hold 0 1
   meas ac ugf_last when loop_mag=1 fall=last
   let phase_last = 0
   meas ac phase_last find loop_phase at=$&ugf_last
+  let phase_low = 180
+  meas ac phase_low find loop_phase at=1e3
   let margin = 180 + min(phase_ugf, phase_last)
   * The summing node leaks through the open switches, so the loop gain falls again below
   * about 100 Hz and the low-frequency gain is read at its plateau.
   let dc_gain = db(vecmax(loop_mag))
   let ugf_mhz = ugf/1e6
-  if ugf > 0 and real(loop[0]) > 0
+  if ugf > 0 and abs(phase_low) < 90
     if $hold = 0
       echo pm_amp_deg = $&margin
       echo ugf_amp_mhz = $&ugf_mhz
@@ -121,7 +125,7 @@ foreach hold 0 1
       let pm_worst = margin
     end
   else
-    echo stage_ac: no unity crossing or wrong loop sign, hold $hold
+    echo stage_ac: no unity crossing or positive feedback at 1 kHz, hold $hold
   end
 end
 

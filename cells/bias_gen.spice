@@ -66,7 +66,7 @@ XPouto VCMO miro VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 
 * WIRING ESTIMATE
 cw_ngate ngate VSS 40f  $ runs along the six mirror arrays
-cw_pgate pgate VDD 15f
+cw_pgate pgate VSS 15f
 cw_casn casn VSS 10f
 cw_vcas vcas VSS 20f
 cw_tailin tailin VSS 5f

@@ -4,9 +4,9 @@ xota VDD VSS inp inn OUTP OUTN IB VCMO PH1 PH2 ota_fc
 
 * MASS SWITCH AND ITS DUMMY
 * Ron about 280 Ohm at ss_cold, 1.08 V, with MASS at 0.25 V
-xsw_mass MASS CONNECT inn VSS sg13_lv_nmos w=8u l=0.13u
+xsw_mass MASS CONNECT inn VSS sg13_lv_nmos w=8u l=0.13u ng=2
 * Same switch on the replica side, so its channel charge lands on both inputs alike
-xsw_dummy rpl CONNECT inp VSS sg13_lv_nmos w=8u l=0.13u
+xsw_dummy rpl CONNECT inp VSS sg13_lv_nmos w=8u l=0.13u ng=2
 xcrep rpl VSS cap_cmim w=42.4u l=42.4u  $ 2.7 pF, the summing node's own capacitance
 
 * FEEDBACK CAPACITORS

@@ -2,41 +2,37 @@
 .subckt clkgen VDD VSS CLK RST_N PA PAN PAE PB PBN PC PCN PCE PD PDN PH1 PH1N PH2 PH2N PH2E
 + CHOP CHOPN FRAME
 
-* DELAY TAPS
-* long-channel inverters on 40 fF: about 2 ns a tap at tt, and all taps track over corners
-xd1n t1b CLK VSS VSS sg13_lv_nmos w=0.5u l=2u
-xd1p t1b CLK VDD VDD sg13_lv_pmos w=1u l=2u
-xc1 t1b VSS cap_cmim w=5.1u l=5.1u
-xd2n t2 t1b VSS VSS sg13_lv_nmos w=0.5u l=2u
-xd2p t2 t1b VDD VDD sg13_lv_pmos w=1u l=2u
-xc2 t2 VSS cap_cmim w=5.1u l=5.1u
-xd3n t3b t2 VSS VSS sg13_lv_nmos w=0.5u l=2u
-xd3p t3b t2 VDD VDD sg13_lv_pmos w=1u l=2u
-xc3 t3b VSS cap_cmim w=5.1u l=5.1u
+* INPUT BUFFER
+xi1n clkb CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xi1p clkb CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
+xi2n ck clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xi2p ck clkb VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * GAP
-* en is low from each rising CLK edge until the third tap, about 6 ns
-xen1 en CLK en1 VSS sg13_lv_nmos w=0.5u l=0.13u
-xen2 en1 t3b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xen3 en CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xen4 en t3b VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* en is low from each rising clock edge until the delayed, squared-up inverse of CLK falls, about 5 ns later.
+* Slow ramps never reach a clock pin: they ring through the threshold and clock the counter twice.
+xd1n t1 ck VSS VSS sg13_lv_nmos w=0.5u l=2u
+xd1p t1 ck VDD VDD sg13_lv_pmos w=1u l=2u
+xc1 t1 VSS cap_cmim w=7.3u l=7.3u  $ 80 fF
+xd2n t2 t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xd2p t2 t1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xd3n t3 t2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xd3p t3 t2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xen1 en ck en1 VSS sg13_lv_nmos w=0.5u l=0.13u
+xen2 en1 t3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xen3 en ck VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xen4 en t3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* COUNTER CLOCK
-* the counter steps on the middle tap, inside the gap, and is held in reset
-xkg1 ckb t2 kg1 VSS sg13_lv_nmos w=0.5u l=0.13u
-xkg2 kg1 RST_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xkg3 ckb t2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xkg4 ckb RST_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xkg5 ck ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xkg6 ck ckb VDD VDD sg13_lv_pmos w=1u l=0.13u
+* RESET LEVEL
 xrst rst RST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xrstp rst RST_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * JOHNSON COUNTER: A=00 B=01 C=11 D=10 (q1 q0)
-xq0 q1n ck ckb RST_N q0 q0n VDD VSS clkgen_dff
-xq1 q0 ck ckb RST_N q1 q1n VDD VSS clkgen_dff
+* kit flip-flops on the buffered clock: en falls one gate after it, before any flop output moves
+xq0 q0 q0n ck q1n RST_N VDD VSS sg13g2_dfrbp_1
+xq1 q1 q1n ck q0 RST_N VDD VSS sg13g2_dfrbp_1
 * chop steps at the start of slot C, so it is steady through the next A and B
-xch chopn q1 q1n RST_N chop chopn VDD VSS clkgen_dff
+xch chop chopn q1 chopn RST_N VDD VSS sg13g2_dfrbp_1
 
 * SLOT A (true, complement, early)
 xa1 pab q1n a1 VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -62,7 +58,7 @@ xb6 PBN en VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xb7 PB PBN VSS VSS sg13_lv_nmos w=1u l=0.13u
 xb8 PB PBN VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-* SLOT C, held on in reset with H2 so that both charge amplifiers reset and every CMFB node is defined
+* SLOT C, held on in reset so that the DAC stage resets too and its summing node has a DC path
 xc1n pcb q1 c1 VSS sg13_lv_nmos w=0.5u l=0.13u
 xc2n c1 q0 c2 VSS sg13_lv_nmos w=0.5u l=0.13u
 xc3n c2 en VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -97,10 +93,8 @@ xh5 PH1 PH1N VSS VSS sg13_lv_nmos w=1u l=0.13u
 xh6 PH1 PH1N VDD VDD sg13_lv_pmos w=2u l=0.13u
 xh7 ph2b q1 h7 VSS sg13_lv_nmos w=0.5u l=0.13u
 xh8 h7 en VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xh9 ph2b rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xh10 ph2b q1 hr VDD sg13_lv_pmos w=0.5u l=0.13u
-xh11 ph2b en hr VDD sg13_lv_pmos w=0.5u l=0.13u
-xh12 hr rst VDD VDD sg13_lv_pmos w=1u l=0.13u
+xh10 ph2b q1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xh11 ph2b en VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xh13 PH2E ph2b VSS VSS sg13_lv_nmos w=1u l=0.13u
 xh14 PH2E ph2b VDD VDD sg13_lv_pmos w=2u l=0.13u
 xh15 PH2N PH2E VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -113,25 +107,8 @@ xo1 CHOPN chop VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xo2 CHOPN chop VDD VDD sg13_lv_pmos w=1u l=0.13u
 xo3 CHOP CHOPN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xo4 CHOP CHOPN VDD VDD sg13_lv_pmos w=1u l=0.13u
-xo5 fr q1n VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xo6 fr q1n VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xo5 fr q1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xo6 fr q1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xo7 FRAME fr VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xo8 FRAME fr VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 .ends clkgen
-
-* Master-slave flip-flop with weak keepers; RB low clears Q while CK is held low
-.subckt clkgen_dff D CK CKB RB Q QN VDD VSS
-xm1 D CKB m VSS sg13_lv_nmos w=0.3u l=0.13u
-xm2 D CK m VDD sg13_lv_pmos w=0.3u l=0.13u
-xm3 mb m VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xm4 mb m VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xm5 m mb VSS VSS sg13_lv_nmos w=0.15u l=1u  $ keeper, weak enough to be overdriven
-xm6 m mb VDD VDD sg13_lv_pmos w=0.15u l=1u
-xs1 mb CK QN VSS sg13_lv_nmos w=0.3u l=0.13u
-xs2 mb CKB QN VDD sg13_lv_pmos w=0.3u l=0.13u
-xs3 Q QN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xs4 Q QN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xs5 QN Q VSS VSS sg13_lv_nmos w=0.15u l=1u
-xs6 QN Q VDD VDD sg13_lv_pmos w=0.15u l=1u
-xr1 QN RB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-.ends clkgen_dff

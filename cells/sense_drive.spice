@@ -1,5 +1,5 @@
 * Stator and calibration-pair drivers: sense step from VREF1, feedback step from VREF2
-.subckt sense_drive VDD VSS VREF1 VREF2 STP STN CALP CALN PH1 PB PBN PC CHOP CHOPN CAL FBEN
+.subckt sense_drive VDD VSS VREF1 VREF2 STP STN CALP CALN PH1 PH2 PB PBN PC CHOP CHOPN CAL FBEN
 
 * SENSE LEVEL
 * px is high where STP sits at VREF1: slot A with CHOP low, slot B with CHOP high
@@ -22,16 +22,23 @@ xf6 g2b caln_i VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xf7 g2 g2b VSS VSS sg13_lv_nmos w=1u l=0.13u
 xf8 g2 g2b VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-xdp VDD VSS VREF1 VREF2 STP PH1 px caln_i g2 sense_drive_leg
-xdn VDD VSS VREF1 VREF2 STN PH1 pxn caln_i g2 sense_drive_leg
+* GAP
+* between slots no stator switch is on, so a stator keeps its level on its pad instead of dipping to VSS
+xgp1 gap PH1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xgp2 gap PH2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xgp3 gap PH1 gp3 VDD sg13_lv_pmos w=0.6u l=0.13u
+xgp4 gp3 PH2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+xdp VDD VSS VREF1 VREF2 STP PH1 px caln_i g2 gap sense_drive_leg
+xdn VDD VSS VREF1 VREF2 STN PH1 pxn caln_i g2 gap sense_drive_leg
 
 * CALIBRATION PAIR, DRIVEN ONLY IN CALIBRATION
 xcp VDD VSS VREF1 CALP PH1 px CAL sense_drive_cal
 xcn VDD VSS VREF1 CALN PH1 pxn CAL sense_drive_cal
 .ends sense_drive
 
-* One stator: VREF1 in the sense slots when LEVEL is high, VREF2 in slot C, VSS otherwise
-.subckt sense_drive_leg VDD VSS VREF1 VREF2 OUT PH1 LEVEL CALN G2
+* One stator: VREF1 in the sense slots when LEVEL is high, VREF2 in slot C, VSS otherwise, nothing in the gaps
+.subckt sense_drive_leg VDD VSS VREF1 VREF2 OUT PH1 LEVEL CALN G2 GAP
 xn1 g1b PH1 n1 VSS sg13_lv_nmos w=0.5u l=0.13u
 xn2 n1 LEVEL n2 VSS sg13_lv_nmos w=0.5u l=0.13u
 xn3 n2 CALN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -40,16 +47,18 @@ xp2 g1b LEVEL VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xp3 g1b CALN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xi1 g1 g1b VSS VSS sg13_lv_nmos w=1u l=0.13u
 xi2 g1 g1b VDD VDD sg13_lv_pmos w=2u l=0.13u
-* VSS only while neither reference is on
+* VSS only while neither reference is on and a slot is running
 xr1 g0 g1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xr2 g0 G2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xr3 g0 g1 r3 VDD sg13_lv_pmos w=1u l=0.13u
-xr4 r3 G2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xr5 g0 GAP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xr3 g0 g1 r3 VDD sg13_lv_pmos w=1.5u l=0.13u
+xr4 r3 G2 r4 VDD sg13_lv_pmos w=1.5u l=0.13u
+xr6 r4 GAP VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 * stator and pad: about 2.1 pF, so 200 Ohm settles in a few ns
-xs1n OUT g1 VREF1 VSS sg13_lv_nmos w=10u l=0.13u
-xs1p OUT g1b VREF1 VDD sg13_lv_pmos w=20u l=0.13u
-xs2 OUT G2 VREF2 VSS sg13_lv_nmos w=10u l=0.13u
-xs0 OUT g0 VSS VSS sg13_lv_nmos w=10u l=0.13u
+xs1n OUT g1 VREF1 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+xs1p OUT g1b VREF1 VDD sg13_lv_pmos w=20u l=0.13u ng=4
+xs2 OUT G2 VREF2 VSS sg13_lv_nmos w=10u l=0.13u ng=2
+xs0 OUT g0 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 .ends sense_drive_leg
 
 * One plate of the calibration pair: VREF1 in the sense slots when LEVEL is high and CAL is set, VSS otherwise

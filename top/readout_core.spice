@@ -24,7 +24,7 @@ xbfr FRAME frame_i VDD VSS sg13g2_buf_1
 xbias VDD VSS ib1 ib2 ib3 ib4 vcmi vcmo bias_gen
 
 * EXCITATION
-xdrv VDD VSS VREF1 VREF2 STP STN calp caln ph1 pb pbn pc chop chopn cal fben sense_drive
+xdrv VDD VSS VREF1 VREF2 STP STN calp caln ph1 ph2 pb pbn pc chop chopn cal fben sense_drive
 xpair VSS MASS calp caln cal calb cal_pair
 xtrim VDD VSS VREF1 MASS trim4 trim3 trim2 trim1 trim0 round pb pbn chop chopn trim_dac
 
