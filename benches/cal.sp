@@ -12,7 +12,8 @@ vtm1 tmode1 0 pwl(0 0 {tm10} 0 {tm10+1n} {vdd})
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .control
 set num_threads=1
-tran 61.03515625n 238u 0 10n
+* step capped at 2 ns, as in conv.ctl
+tran 61.03515625n 238u 0 2n
 linearize v(frame) v(rst_n) v(done) v(intrst) v(tmode0) v(tmode1) v(xcore.int1p) v(xcore.int1n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let frame = v(frame)
 let rst_n = v(rst_n)

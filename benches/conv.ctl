@@ -2,12 +2,12 @@
 
 * RUN
 * power-up, 187 frames of calibration, 1 of reset and 161 of conversion, then a margin.
-* The step is capped at 10 ns: with longer steps the power-up ramp was taken in one step and Newton failed.
+* The step is capped at 2 ns: with longer steps Newton failed at slot edges and on the power-up ramp.
 .save v(frame) v(done) v(bs) v(xcore.int1p) v(xcore.int1n) v(xcore.int2p) v(xcore.int2n)
 + v(xcore.dacp) v(xcore.dacn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd) v(vdd)
 .control
 set num_threads=1
-tran 61.03515625n 357u 0 10n
+tran 61.03515625n 357u 0 2n
 meas tran idd avg i(vvdd) from=200u to=340u
 meas tran vsup avg v(vdd) from=200u to=340u
 let power_mw = -1000*idd*vsup

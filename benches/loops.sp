@@ -39,9 +39,8 @@ vvdd vdd 0 {vdd}
 * Plates that no switch holds in a slot float at DC. 1 TOhm from every node to ground gives
 * them a level and is negligible above 100 Hz.
 .option rshunt=1e12
-* Summing nodes and CMFB control nodes hold only charge. Each gets a DC path through 1 TH,
-* which is open at every analysed frequency. A CMFB node is held where its switched
-* capacitors settle, output common mode less VCMO plus vbn.
+* The summing nodes hold only charge. Each gets a DC path to VCMI through 1 TH, which is
+* open at every analysed frequency.
 lsum_cp vcmi xconv.inp 1e12
 lsum_cn vcmi xconv.inn 1e12
 lsum_dp vcmi xdac.inp 1e12
@@ -50,14 +49,9 @@ lsum_1p vcmi xint1.sp 1e12
 lsum_1n vcmi xint1.sn 1e12
 lsum_2p vcmi xint2.sp 1e12
 lsum_2n vcmi xint2.sn 1e12
-bcm_conv cm_conv 0 v=0.5*(v(convp)+v(convn))-v(vcmo)+v(xconv.xota.vbn)
-lcm_conv cm_conv xconv.xota.cmc 1e12
-bcm_dac cm_dac 0 v=0.5*(v(dacp)+v(dacn))-v(vcmo)+v(xdac.xota.vbn)
-lcm_dac cm_dac xdac.xota.cmc 1e12
-bcm_int1 cm_int1 0 v=0.5*(v(int1p)+v(int1n))-v(vcmo)+v(xint1.xota.vbn)
-lcm_int1 cm_int1 xint1.xota.cmc 1e12
+* int2's CMFB node starts like the others in the fixture
 bcm_int2 cm_int2 0 v=0.5*(v(int2p)+v(int2n))-v(vcmo)+v(xint2.xota.vbn)
-lcm_int2 cm_int2 xint2.xota.cmc 1e12
+lcm_int2 cm_int2 xint2.xota.cmc 1e6
 
 * LOOP GAIN PROBES
 * No loop is cut. Test currents go in at the loop input (summing nodes, or the CMFB control

@@ -45,7 +45,8 @@ xcore vdd vss clk rst_n vref1 vref2 stp stn mass bs frame
 .save v(frame) v(intrst) v(xcore.int1p) v(xcore.int1n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .control
 set num_threads=1
-tran 61.03515625n 27.35u 0 10n
+* step capped at 2 ns, as in conv.ctl
+tran 61.03515625n 27.35u 0 2n
 linearize v(frame) v(intrst) v(xcore.int1p) v(xcore.int1n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let frame = v(frame)
 let intrst = v(intrst)

@@ -50,6 +50,19 @@ xdac vdd vss mass dacp dacn ib2 vcmi vcmo ph2 pc pcn pce ph2 ph1 charge_amp
 xint1 vdd vss convp convn dacp dacn int1p int1n chopn fbsign vdd intrst intrstn ib3 vcmi vcmo
 + ph2 ph2n ph2e pb pbn pa pan pae pb pbn ph1 ph2 sc_int ca=400f cb=400f cfb=800f
 
+* CMFB OPERATING POINT
+* A CMFB control node only holds charge, so nothing sets it at DC. Each is fed through 1 MH
+* from the level its switched capacitors settle to, output common mode less VCMO plus vbn.
+* The inductor sets the operating point and so the starting charge. Above 10 kHz, and over
+* the few microseconds of a transient, it carries no current that matters. A larger one
+* stops the first time step.
+bcm_conv cm_conv 0 v=0.5*(v(convp)+v(convn))-v(vcmo)+v(xconv.xota.vbn)
+lcm_conv cm_conv xconv.xota.cmc 1e6
+bcm_dac cm_dac 0 v=0.5*(v(dacp)+v(dacn))-v(vcmo)+v(xdac.xota.vbn)
+lcm_dac cm_dac xdac.xota.cmc 1e6
+bcm_int1 cm_int1 0 v=0.5*(v(int1p)+v(int1n))-v(vcmo)+v(xint1.xota.vbn)
+lcm_int1 cm_int1 xint1.xota.cmc 1e6
+
 * WIRING ESTIMATE
 cw_mass mass 0 100f
 cw_convp convp 0 30f
