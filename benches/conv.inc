@@ -24,7 +24,8 @@ rref2 vref2_src vref2 100
 cref2 vref2 0 20p
 vclk clk_src 0 pulse(0 {vdd} {tslot/2} 1n 1n {tslot/2-1n} {tslot})
 rclk clk_src clk 50
-cpad_clk clk 0 1p
+* pin, bond wire, package and board: the clock pin is not a bare gate behind 50 Ohm
+cpad_clk clk 0 10p
 * rst_n is pulsed at the start so that the logic sees a reset edge, and released midway between clock edges
 vrst rst_n 0 pwl(0 0 2n 0 3n {vdd} 5n {vdd} 6n 0 {trelease} 0 {trelease+1n} {vdd})
 

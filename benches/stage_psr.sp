@@ -3,9 +3,10 @@ stage_psr: converter output moved by a 20 mV VDD step just before the sense slot
 .include stage.inc
 
 * SUPPLY STEP
-* The supply rises 6 ns before the clock edge that opens slot B of the second frame, while
-* the converter is still reset.
-.param step_at={8*tslot+tslot/2-6n}
+* The supply rises 6 ns before the clock edge that opens slot B of the first whole frame,
+* while the converter is still reset. VCMI and VCMO follow it over about a microsecond, so
+* the output is sampled in that frame and the three after it.
+.param step_at={4*tslot+tslot/2-6n}
 vvdd vdd 0 pwl(0 {vdd} {step_at} {vdd} {step_at+1n} {vdd+supply_step})
 
 * CLOCK
@@ -24,55 +25,61 @@ vfbsign fbsign 0 0
 * Plates that no switch holds at the start have no DC level, so 1 TOhm from every node to
 * ground gives them one. It moves no node by more than a microvolt over the run.
 .option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-10 rshunt=1e12
-.save v(convp) v(convn) v(pb) v(pd)
+.save v(convp) v(convn) v(pb)
 
 .control
 set num_threads=1
-let quiet_b = 0
-let quiet_d = 0
-let done = 0
+let quiet = vector(4)
+let moved = vector(4)
+let count = 0
 
-foreach step 0 0.02
-  alterparam supply_step = $step
+foreach supply 0 0.02
+  alterparam supply_step = $supply
   reset
-  tran 0.1n 2.85u 0 1n
+  tran 0.1n 4.35u 0 1n
+  let output = v(convp) - v(convn)
 
   * SAMPLES
-  * Each is taken 2 ns before its slot signal falls, ahead of the switch edges.
-  let b_end = -1
-  meas tran b_end when v(pb)=0.5 fall=3
-  let d_end = -1
-  meas tran d_end when v(pd)=0.5 fall=3
-  if b_end > 2.2u and b_end < 2.4u and d_end > 2.7u and d_end < 2.85u
-    let output = v(convp) - v(convn)
-    let b_at = b_end - 2e-9
-    let d_at = d_end - 2e-9
-    let out_b = 10
-    let out_d = 10
-    meas tran out_b find output at=$&b_at
-    meas tran out_d find output at=$&d_at
-    if abs(out_b) > 1 or abs(out_d) > 1
-      let done = 0
+  * Each is taken 2 ns before PB falls, ahead of the switch edges. The first fall of PB
+  * ends the short frame after reset.
+  let index = 0
+  while index < 4
+    let edge_count = index + 2
+    let nominal = 366.2109375e-9 + (index + 1)*976.5625e-9
+    let b_end = -1
+    meas tran b_end when v(pb)=0.5 fall=$&edge_count
+    let sample = 10
+    if abs(b_end - nominal) < 20e-9
+      let b_at = b_end - 2e-9
+      meas tran sample find output at=$&b_at
     else
-      if $step = 0
-        let quiet_b = out_b
-        let quiet_d = out_d
-        let done = 1
-      else
-        if done = 1
-          let moved = 1e6*(out_b - quiet_b)
-          let moved_hold = 1e6*(out_d - quiet_d)
-          let output_b = out_b
-          echo shift_uv = $&moved
-          echo shift_hold_uv = $&moved_hold
-          echo output_b_v = $&output_b
-        end
-      end
+      echo stage_psr: slot B ended at $&b_end, not near $&nominal
     end
-  else
-    echo stage_psr: slot edges not where expected, B ends at $&b_end, D ends at $&d_end
-    let done = 0
+    if abs(sample) < 1
+      if $supply = 0
+        let quiet[index] = sample
+      else
+        let moved[index] = 1e6*(sample - quiet[index])
+      end
+      let count = count + 1
+    end
+    let index = index + 1
   end
+end
+
+* FIGURES
+if count = 8
+  let worst = moved[0]
+  let index = 1
+  while index < 4
+    if abs(moved[index]) > abs(worst)
+      let worst = moved[index]
+    end
+    let index = index + 1
+  end
+  let first = moved[0]
+  echo shift_uv = $&worst
+  echo shift_first_uv = $&first
 end
 .endc
 .end

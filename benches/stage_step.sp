@@ -25,9 +25,8 @@ vfbsign fbsign 0 0
 .control
 set num_threads=1
 
-* The record starts after four frames, once the CMFB has come to its cycle, and holds two
-* B slots, one of each chop state.
-tran 0.1n 5.5u 3.90625u 1n
+* The record starts after two frames and holds two B slots, one of each chop state.
+tran 0.1n 3.4u 1.953125u 1n
 linearize v(convp) v(convn) v(pb)
 let outp = v(convp)
 let outn = v(convn)

@@ -32,8 +32,11 @@ Every figure below is from the schematic (no block is drawn yet). Nothing here i
 | figure | value | run |
 |---|---|---|
 | logic bench failures | 0 of 49,393 checks, 2,133 searches, worst residual 0.5 step | `signoff sim signoff/readout.toml logic_tb` |
-| bias start-up, worst of two ramps | 1.35 us (tt), 1.04 us (ss_cold), 1.80 us (ff_hot) against 20 us | `signoff sim signoff/readout.toml startup --corner tt,ss_cold,ff_hot` |
-| loop density at +16 g, logic forced, 20 frames | about 0.44 (int1 steps of +0.216 V and -0.084 V per frame) | scratch debug run at tt, see "Status" |
+| bias start-up, worst of two ramps | 1.35 us (tt), 1.04 us (ss_cold), 1.80 us (ff_hot) against 20 us | `signoff sim signoff/readout.toml startup` at each corner |
+| first-order loop balance at +16 g, logic forced | int1 moved +0.216 V a frame with the bit low and -0.084 V with it high, so u/s = 0.066/0.150 = 0.44 against 0.448 | a 22 us ngspice run of the core at tt with the logic levels forced, from an operating point with RST_N released after 2 frames (the circuit of `benches/loop_forced.sp` before the power-up start) |
+| conversion, calibration, offset rows | no figure: the runs are capped in CI and no full run has finished | see `signoff/pending` |
+
+The stage and loop rows (phase margins, settling, supply rejection) are judged by `signoff run`; their figures are in `build/signoff/readout/spec/table.md` after `make test`.
 
 ## Commands
 
@@ -48,10 +51,10 @@ The project needs the sign-off command `signoff` on the machine, with ngspice, I
 
 The plan assumed 2 s of CPU a frame. A whole-circuit frame costs far more:
 
-| run | CPU | per frame |
+| run (ngspice alone, one thread, trapezoidal, reltol 2e-3, chgtol 1e-15) | CPU | per frame |
 |---|---|---|
-| tt, 20 frames with the logic forced (debug bench) | 350 s | about 17 s |
-| ss_cold, power-up and 10 frames, conv bench with cal_ctrl | see below | |
+| tt: the core with the logic levels forced, 2 frames of reset and 20 frames, default step | 350 s | about 17 s |
+| ss_cold: `benches/conv_p16.sp` with cal_ctrl, power-up and 10 frames, step capped at 2 ns | 525 s | about 50 s |
 
 The kit's PSP models cost about 12 to 16 us per device evaluation on this machine (measured on inverter chains of 20 and 80 devices), and the core holds about 620 MOS devices, so one Newton iteration costs about 9 ms. A conversion run of 348 frames costs about 100 CPU minutes at tt. That is far over the CI budget of the plan, so the whole-circuit benches are capped in CI and their rows stay in `signoff/pending`.
 
