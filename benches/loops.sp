@@ -1,12 +1,15 @@
 loops: integrator loop gains in their integrating slots and the four CMFB loops with PH2 closed
 .param accel=16
 .param slot=2 probe=1 port=1
+.param cmfb_hold=1e12  $ its resonance with a CMFB node falls below 1 Hz
 .include stage.inc
 
 * SECOND INTEGRATOR AND COMPARATOR
 xint2 vdd vss int1p int1n vref2 vss int2p int2n vss bit fben intrst intrstn ib4 vcmi vcmo
 + pc pcn pce pd pdn pc pcn pce pd pdn ph1 ph2 sc_int ca=200f cb=100f cfb=400f
-xcmp vdd vss int2p int2n pa bit bitn strongarm
+* The comparator is held in precharge, because a latch deciding between equal inputs has
+* no DC solution; it loads int2 as it does outside slot A.
+xcmp vdd vss int2p int2n vss bit bitn strongarm
 cw_int2p int2p 0 20f
 cw_int2n int2n 0 20f
 cw_pd pd 0 20f
@@ -51,7 +54,7 @@ lsum_2p vcmi xint2.sp 1e12
 lsum_2n vcmi xint2.sn 1e12
 * int2's CMFB node starts like the others in the fixture
 bcm_int2 cm_int2 0 v=0.5*(v(int2p)+v(int2n))-v(vcmo)+v(xint2.xota.vbn)
-lcm_int2 cm_int2 xint2.xota.cmc 1e6
+lcm_int2 cm_int2 xint2.xota.cmc {cmfb_hold}
 
 * LOOP GAIN PROBES
 * No loop is cut. Test currents go in at the loop input (summing nodes, or the CMFB control
@@ -167,14 +170,15 @@ while index < 10
   meas ac ugf_last when loop_mag=1 fall=last
   let phase_last = 0
   meas ac phase_last find loop_phase at=$&ugf_last
-  let phase_low = 180
-  meas ac phase_low find loop_phase at=1e3
-  if ugf > 0 and abs(phase_low) < 90
+  * negative feedback: T is positive where it peaks
+  let at_peak = loop_mag >= vecmax(loop_mag)
+  let peak_real = mean(real(loop)*at_peak)
+  if ugf > 0 and peak_real > 0
     let margin[index] = 180 + min(phase_ugf, phase_last)
     let crossing[index] = ugf/1e6
     let found[index] = 1
   else
-    echo loops: no unity crossing or positive feedback at 1 kHz in case $&index
+    echo loops: no unity crossing, or positive feedback at the peak in case $&index
   end
   let index = index + 1
 end

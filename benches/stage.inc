@@ -51,17 +51,17 @@ xint1 vdd vss convp convn dacp dacn int1p int1n chopn fbsign vdd intrst intrstn 
 + ph2 ph2n ph2e pb pbn pa pan pae pb pbn ph1 ph2 sc_int ca=400f cb=400f cfb=800f
 
 * CMFB OPERATING POINT
-* A CMFB control node only holds charge, so nothing sets it at DC. Each is fed through 1 MH
-* from the level its switched capacitors settle to, output common mode less VCMO plus vbn.
-* The inductor sets the operating point and so the starting charge. Above 10 kHz, and over
-* the few microseconds of a transient, it carries no current that matters. A larger one
-* stops the first time step.
+* A CMFB control node only holds charge, so nothing sets it at DC. Each is fed through the
+* inductance cmfb_hold, which the bench sets, from the level its switched capacitors settle
+* to: output common mode less VCMO plus vbn. The inductor sets the operating point and so
+* the starting charge, and carries no current that matters at the frequencies or over the
+* times simulated.
 bcm_conv cm_conv 0 v=0.5*(v(convp)+v(convn))-v(vcmo)+v(xconv.xota.vbn)
-lcm_conv cm_conv xconv.xota.cmc 1e6
+lcm_conv cm_conv xconv.xota.cmc {cmfb_hold}
 bcm_dac cm_dac 0 v=0.5*(v(dacp)+v(dacn))-v(vcmo)+v(xdac.xota.vbn)
-lcm_dac cm_dac xdac.xota.cmc 1e6
+lcm_dac cm_dac xdac.xota.cmc {cmfb_hold}
 bcm_int1 cm_int1 0 v=0.5*(v(int1p)+v(int1n))-v(vcmo)+v(xint1.xota.vbn)
-lcm_int1 cm_int1 xint1.xota.cmc 1e6
+lcm_int1 cm_int1 xint1.xota.cmc {cmfb_hold}
 
 * WIRING ESTIMATE
 cw_mass mass 0 100f

@@ -2,6 +2,7 @@ stage_ac: converter stage loop gain, amplifying in slot B and holding into C1 in
 .param accel=16
 .param slot_b=1 chop_state=0
 .param drive_in=0 drive_out=0
+.param cmfb_hold=1e12  $ its resonance with a CMFB node falls below 1 Hz
 .include stage.inc
 
 * SLOT LEVELS
@@ -96,14 +97,15 @@ foreach hold 0 1
   meas ac ugf_last when loop_mag=1 fall=last
   let phase_last = 0
   meas ac phase_last find loop_phase at=$&ugf_last
-  let phase_low = 180
-  meas ac phase_low find loop_phase at=1e3
+  * negative feedback: T is positive where it peaks
+  let at_peak = loop_mag >= vecmax(loop_mag)
+  let peak_real = mean(real(loop)*at_peak)
   let margin = 180 + min(phase_ugf, phase_last)
   * The summing node leaks through the open switches, so the loop gain falls again below
   * about 100 Hz and the low-frequency gain is read at its plateau.
   let dc_gain = db(vecmax(loop_mag))
   let ugf_mhz = ugf/1e6
-  if ugf > 0 and abs(phase_low) < 90
+  if ugf > 0 and peak_real > 0
     if $hold = 0
       echo pm_amp_deg = $&margin
       echo ugf_amp_mhz = $&ugf_mhz
@@ -118,7 +120,7 @@ foreach hold 0 1
       let pm_worst = margin
     end
   else
-    echo stage_ac: no unity crossing or positive feedback at 1 kHz, hold $hold
+    echo stage_ac: no unity crossing, or positive feedback at the peak, hold $hold
   end
 end
 

@@ -1,5 +1,6 @@
 stage_step: converter stage settling in slot B after the sense step, +16 g
 .param accel=16
+.param cmfb_hold=1e6  $ a larger value stops the first time step
 .include stage.inc
 
 * SUPPLY AND CLOCK
@@ -17,9 +18,10 @@ vintrstn intrstn 0 0
 vfbsign fbsign 0 0
 
 * The slot flip-flops miscount at reltol 2e-3 and 5e-4, so the tolerance is kept at 1e-4.
+* Gear stopped once at ss_cold and 85 C where trap did not; both give the same waveform.
 * Plates that no switch holds at the start have no DC level, so 1 TOhm from every node to
 * ground gives them one. It moves no node by more than a microvolt over the run.
-.option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-10 rshunt=1e12
+.option method=trap reltol=1e-4 vntol=1e-5 abstol=1e-10 rshunt=1e12
 .save v(convp) v(convn) v(pb)
 
 .control

@@ -33,10 +33,14 @@ Every figure below is from the schematic (no block is drawn yet). Nothing here i
 |---|---|---|
 | logic bench failures | 0 of 49,393 checks, 2,133 searches, worst residual 0.5 step | `signoff sim signoff/readout.toml logic_tb` |
 | bias start-up, worst of two ramps | 1.35 us (tt), 1.04 us (ss_cold), 1.80 us (ff_hot) against 20 us | `signoff sim signoff/readout.toml startup` at each corner |
-| first-order loop balance at +16 g, logic forced | int1 moved +0.216 V a frame with the bit low and -0.084 V with it high, so u/s = 0.066/0.150 = 0.44 against 0.448 | a 22 us ngspice run of the core at tt with the logic levels forced, from an operating point with RST_N released after 2 frames (the circuit of `benches/loop_forced.sp` before the power-up start) |
+| first-order loop balance at +16 g, logic forced | int1 moved +0.216 V a frame with the bit low and -0.084 V with it high, so u/s = 0.066/0.150 = 0.44 against 0.448 | a 22 us ngspice run at tt of the committed cells with the logic levels forced, the stimulus of `benches/loop_forced.sp` except that it started from an operating point, released RST_N after 2 frames and had a 1 pF clock pin |
+| converter stage phase margin, 3 corners x 3 temperatures | 85.1 to 94.2 deg (row: at least 60) | `signoff run` in a fresh clone of f28879e |
+| converter stage settling to 0.1% | 106 to 163 ns at -40 and 27 C; 240 ns at 85 C (row: at most 200); two runs stopped | same run |
+| supply rejection, 8 samples at each corner | -1085 to +324 uV (row: within 200 uV) | same run |
+| int1 and int2 loop phase margin | 96.7 to 100.3 deg and 93.7 to 142.1 deg | same run |
+| worst CMFB loop phase margin | 82.0 deg at tt and ff_hot, 24.9 deg at ss_cold (row: at least 60) | same run |
+| bias start-up in the same run | 1.03 to 1.80 us | same run |
 | conversion, calibration, offset rows | no figure: the runs are capped in CI and no full run has finished | see `signoff/pending` |
-
-The stage and loop rows (phase margins, settling, supply rejection) are judged by `signoff run`; their figures are in `build/signoff/readout/spec/table.md` after `make test`.
 
 ## Commands
 
