@@ -27,10 +27,9 @@ sim: check-corner cosim
 cal: check-corner check-seed cosim
 	signoff sim $(CONFIG) cal -D budget=signoff/budget-full.toml --corner $(CORNER) --samples 2 --seed $(SEED) --out build/signoff/cal-$(CORNER)-$(SEED)
 
+# the calibration logic's self-checking bench, as the sign-off configuration runs it
 logic:
-	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/cal_ctrl_tb.vvp rtl/cal_ctrl.sv benches/cal_ctrl_tb.sv
-	vvp -n build/logic/cal_ctrl_tb.vvp
+	signoff sim $(CONFIG) logic_tb --out build/signoff/logic
 
 pytest:
 	$(PYTHON) -m pytest -q tests
