@@ -1,31 +1,38 @@
 CORNERS := tt ss_cold ff_hot
-SEEDS := 1 2
 CORNER ?= tt
 SEED ?= 1
 CONFIG := signoff/readout.toml
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
-.PHONY: sim cal test pytest logic cosim vth check-corner check-seed clean
+.PHONY: sim cal frames sign test pytest logic cosim vth check-corner check-seed clean
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
 check-seed:
-	@case " $(SEEDS) " in *" $(SEED) "*) ;; *) echo "make: no seed '$(SEED)'; the cal bench draws seeds: $(SEEDS)" >&2; exit 2;; esac
+	@case "$(SEED)" in ''|*[!0-9]*|0*) echo "make: seed '$(SEED)' is not a positive whole number; the cal bench takes SEED=1, 2, 3 ..." >&2; exit 2;; esac
 
 build/cosim/cal_ctrl.so: rtl/cal_ctrl.sv scripts/build_cosim.sh
 	sh scripts/build_cosim.sh
 
 cosim: build/cosim/cal_ctrl.so
 
-# conversion at +16 g: density, prediction, error, power, trim code, swings
+# conversion at +16 g: density, prediction, error, power, trim code, swings, CPU per frame
 sim: check-corner cosim
-	signoff sim $(CONFIG) conv_p16 -D budget=signoff/budget-full.toml --corner $(CORNER) --out build/signoff/sim-$(CORNER)
+	signoff sim $(CONFIG) conv_p16 --corner $(CORNER) --out build/signoff/sim-$(CORNER)
 
 # calibration at +16 g on the two mismatch samples of draw SEED: trim code, offset before and after trim
 cal: check-corner check-seed cosim
-	signoff sim $(CONFIG) cal -D budget=signoff/budget-full.toml --corner $(CORNER) --samples 2 --seed $(SEED) --out build/signoff/cal-$(CORNER)-$(SEED)
+	signoff sim $(CONFIG) cal --corner $(CORNER) --samples 2 --seed $(SEED) --out build/signoff/cal-$(CORNER)-$(SEED)
+
+# ten whole-circuit frames from power-up: CPU seconds and Newton iterations per frame
+frames: check-corner cosim
+	signoff sim $(CONFIG) frames10 --corner $(CORNER) --out build/signoff/frames-$(CORNER)
+
+# int1's step in each chop state with the logic forced
+sign: check-corner
+	signoff sim $(CONFIG) sign --corner $(CORNER) --out build/signoff/sign-$(CORNER)
 
 # the calibration logic's self-checking bench, as the sign-off configuration runs it
 logic:

@@ -5,15 +5,18 @@ cal: trim search on a mismatched circuit, then the residual and +16 g ramps with
 vtm0 tmode0 0 pwl(0 0 {tm01} 0 {tm01+1n} {vdd} {tm10} {vdd} {tm10+1n} 0)
 vtm1 tmode1 0 pwl(0 0 {tm10} 0 {tm10+1n} {vdd})
 .include conv.inc
-.include ../top/readout_core.spice
 
 * RUN
 .save v(frame) v(rst_n) v(done) v(intrst) v(tmode0) v(tmode1) v(xcore.int1p) v(xcore.int1n)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.options klu
 .control
 set num_threads=1
-* step capped at 2 ns, as in conv.ctl
-tran 61.03515625n 238u 0 2n
+set xtrtol=7
+tran 61.03515625n 241u 0 30n
+rusage all
+let frames_run = 241e-6/976.5625e-9
+echo frames_run = $&frames_run
 linearize v(frame) v(rst_n) v(done) v(intrst) v(tmode0) v(tmode1) v(xcore.int1p) v(xcore.int1n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let frame = v(frame)
 let rst_n = v(rst_n)

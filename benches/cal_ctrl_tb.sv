@@ -15,10 +15,10 @@ module cal_ctrl_tb;
   localparam int  DONE_EDGE      = FIRST_TEST + TEST_FRAMES
                                    + (BITS - 1) * (1 + TEST_FRAMES);      // 187
   localparam int  TRACE_FRAMES   = DONE_EDGE + 8;
-  localparam int  TMODE_LATENCY  = 3;   // two synchroniser flops, then the output register
+  localparam int  TMODE_LATENCY  = 5;   // two synchroniser flops, two equal frames, then the output register
   localparam int  TMODE_HOLD     = 6;
 
-  localparam logic [9:0] RESET_OUTPUTS = {1'b0, 1'b1, 1'b0, 1'b1, 1'b1, 5'd16};  // done down to trim
+  localparam logic [10:0] RESET_OUTPUTS = {1'b1, 1'b0, 1'b1, 1'b0, 1'b1, 1'b1, 5'd16};  // cmp_clr down to trim
 
   // COMPARATOR MODEL
   // Offsets and residuals are in trim steps. The rounding unit moves every test half a
@@ -34,7 +34,7 @@ module cal_ctrl_tb;
   logic       rst_n;
   logic       comp  = 1'b0;
   logic [1:0] tmode = 2'b00;
-  logic [9:0] out_bits;
+  logic [10:0] out_bits;
 
   cal_ctrl dut (.in_bits({tmode, comp, rst_n, clk}), .out_bits(out_bits));
 
@@ -47,7 +47,7 @@ module cal_ctrl_tb;
   int searches = 0;
   real worst_residual = 0.0;
 
-  logic [9:0] trace [0:TRACE_FRAMES];
+  logic [10:0] trace [0:TRACE_FRAMES];
   logic       reset_trace [0:TRACE_FRAMES];
 
   task automatic expect_true(input bit ok, input string what);
@@ -58,28 +58,32 @@ module cal_ctrl_tb;
     end
   endtask
 
-  function automatic logic [4:0] trim_of(input logic [9:0] bits);
+  function automatic logic [4:0] trim_of(input logic [10:0] bits);
     return bits[4:0];
   endfunction
 
-  function automatic logic round_of(input logic [9:0] bits);
+  function automatic logic round_of(input logic [10:0] bits);
     return bits[5];
   endfunction
 
-  function automatic logic cal_of(input logic [9:0] bits);
+  function automatic logic cal_of(input logic [10:0] bits);
     return bits[6];
   endfunction
 
-  function automatic logic fb_en_of(input logic [9:0] bits);
+  function automatic logic fb_en_of(input logic [10:0] bits);
     return bits[7];
   endfunction
 
-  function automatic logic int_rst_of(input logic [9:0] bits);
+  function automatic logic int_rst_of(input logic [10:0] bits);
     return bits[8];
   endfunction
 
-  function automatic logic done_of(input logic [9:0] bits);
+  function automatic logic done_of(input logic [10:0] bits);
     return bits[9];
+  endfunction
+
+  function automatic logic cmp_clr_of(input logic [10:0] bits);
+    return bits[10];
   endfunction
 
   // {cal, fb_en} expected in each TMODE after done
@@ -137,19 +141,22 @@ module cal_ctrl_tb;
     rst_n      = 1'b1;
     integrated = 0;
     trace[0]       = out_bits;
-    reset_trace[0] = dut.reset_n;
+    reset_trace[0] = dut.core.reset_n;
 
     for (int k = 1; k <= frames; k++) begin
       @(posedge clk);
       @(negedge clk);
       trace[k]       = out_bits;
-      reset_trace[k] = dut.reset_n;
+      reset_trace[k] = dut.core.reset_n;
       if ($isunknown(out_bits) && first_unknown < 0) first_unknown = k;
 
       if (int_rst_of(out_bits)) integrated = 0;
       else                      integrated++;
 
-      if (integrated >= TEST_FRAMES)
+      // The cleared latch reads 0, so a read inside the clear keeps every bit.
+      if (cmp_clr_of(out_bits))
+        comp = 1'b0;
+      else if (integrated >= TEST_FRAMES)
         comp = comparator(offset, trim_of(out_bits), round_of(out_bits));
       else
         comp = 1'($random(seed));
@@ -228,6 +235,13 @@ module cal_ctrl_tb;
       end
     end
 
+    // The clear covers every frame of int_rst and the one after it, and nothing else.
+    for (int k = 1; k <= TRACE_FRAMES; k++)
+      expect_true(cmp_clr_of(trace[k]) === (int_rst_of(trace[k]) | int_rst_of(trace[k - 1])),
+                  $sformatf("%s: cmp_clr %b at edge %0d with int_rst %b then %b", label,
+                            cmp_clr_of(trace[k]), k, int_rst_of(trace[k - 1]),
+                            int_rst_of(trace[k])));
+
     expect_true(trim_moved < 0,
                 $sformatf("%s: trim changes at edge %0d, not at a decision", label, trim_moved));
 
@@ -266,10 +280,33 @@ module cal_ctrl_tb;
                     $sformatf("%s: cal, fb_en %b%b at edge %0d after TMODE %b to %b", label,
                               cal_of(out_bits), fb_en_of(out_bits), j, previous,
                               sequence_modes[step]));
+        expect_true(cmp_clr_of(out_bits) === (j == TMODE_LATENCY || j == TMODE_LATENCY + 1),
+                    $sformatf("%s: cmp_clr %b at edge %0d after TMODE %b to %b", label,
+                              cmp_clr_of(out_bits), j, previous, sequence_modes[step]));
         expect_true(trim_of(out_bits) === code && done_of(out_bits) === 1'b1 &&
                     round_of(out_bits) === 1'b0,
                     $sformatf("%s: trim, done or round moved in TMODE %b", label, tmode));
       end
+    end
+  endtask
+
+  // TMODE GLITCH
+  // A value held for one frame only is never accepted.
+  task automatic check_tmode_glitch(input logic [1:0] held, input logic [1:0] glitch,
+                                    input string label);
+    @(negedge clk);
+    tmode = held;
+    repeat (TMODE_LATENCY + 2) @(posedge clk);
+    @(negedge clk);
+    tmode = glitch;
+    @(negedge clk);
+    tmode = held;
+    for (int j = 1; j <= TMODE_HOLD + 2; j++) begin
+      @(posedge clk);
+      @(negedge clk);
+      expect_true(!int_rst_of(out_bits) &&
+                  {cal_of(out_bits), fb_en_of(out_bits)} === mode_expected(held),
+                  $sformatf("%s: one-frame TMODE %b taken at edge %0d", label, glitch, j));
     end
   endtask
 
@@ -332,6 +369,8 @@ module cal_ctrl_tb;
     // TMODE after done
     search_offset(3.25, 0, 1'b1, "tmode sequence");
     check_tmode_sequence("tmode sequence");
+    check_tmode_glitch(2'b00, 2'b10, "tmode glitch 00");
+    check_tmode_glitch(2'b01, 2'b11, "tmode glitch 01");
 
     // TMODE ignored before done
     search_offset(-7.75, 1, 1'b1, "tmode 01 held");

@@ -1,13 +1,17 @@
-.include ../top/readout_core.spice
 
 * RUN
-* power-up, 187 frames of calibration, 1 of reset and 161 of conversion, then a margin.
-* The step is capped at 2 ns: with longer steps Newton failed at slot edges and on the power-up ramp.
+* power-up, 187 frames of calibration, 1 of reset and 161 of conversion, then a margin
 .save v(frame) v(done) v(bs) v(xcore.int1p) v(xcore.int1n) v(xcore.int2p) v(xcore.int2n)
 + v(xcore.dacp) v(xcore.dacn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd) v(vdd)
+.options klu
 .control
 set num_threads=1
-tran 61.03515625n 357u 0 2n
+* XSPICE devices lower trtol to 1 for the whole circuit unless told otherwise
+set xtrtol=7
+tran 61.03515625n 357u 0 30n
+rusage all
+let frames_run = 357e-6/976.5625e-9
+echo frames_run = $&frames_run
 meas tran idd avg i(vvdd) from=200u to=340u
 meas tran vsup avg v(vdd) from=200u to=340u
 let power_mw = -1000*idd*vsup

@@ -1,24 +1,21 @@
-// Trim search and test-mode sequencer, clocked once a frame.
-module cal_ctrl (
-  input  logic [4:0] in_bits,
-  output logic [9:0] out_bits
+// Trim search, test modes and comparator clear, clocked once a frame.
+module cal_ctrl_core (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       comp,        // 1: code under test is too high
+  input  logic [1:0] tmode,
+  output logic [4:0] trim,
+  output logic       round,
+  output logic       cal,
+  output logic       fb_en,
+  output logic       int_rst,
+  output logic       cmp_clr,
+  output logic       done
 );
-
-  // PORTS
-  logic       clk;
-  logic       rst_n;
-  logic       comp;        // 1: code under test is too high
-  logic [1:0] tmode_pins;
-
-  assign clk        = in_bits[0];
-  assign rst_n      = in_bits[1];
-  assign comp       = in_bits[2];
-  assign tmode_pins = in_bits[4:3];
 
   // RESET SYNCHRONISER
   // rst_n clears every flop directly, and the search stays frozen in its reset
-  // state until reset_n rises, so the release is timed by the clock. A flop
-  // that leaves reset close to an edge loads its own reset value either way.
+  // state until reset_n rises, so the release is timed by the clock.
   logic [1:0] reset_sync;
   logic       reset_n;
 
@@ -29,21 +26,29 @@ module cal_ctrl (
   assign reset_n = reset_sync[1];
 
   // TMODE SYNCHRONISER
+  // A new value is taken only after two equal frames, so a skewed change of the
+  // two pins never selects the mode between them.
   logic [1:0] tmode_meta;
   logic [1:0] tmode_sync;
+  logic [1:0] tmode_last;
+  logic [1:0] tmode_steady;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      tmode_meta <= 2'b00;
-      tmode_sync <= 2'b00;
+      tmode_meta   <= 2'b00;
+      tmode_sync   <= 2'b00;
+      tmode_last   <= 2'b00;
+      tmode_steady <= 2'b00;
     end else begin
-      tmode_meta <= tmode_pins;
+      tmode_meta <= tmode;
       tmode_sync <= tmode_meta;
+      tmode_last <= tmode_sync;
+      if (tmode_sync == tmode_last) tmode_steady <= tmode_sync;
     end
 
   // {cal, fb_en} for each TMODE
-  function automatic logic [1:0] mode_outputs(input logic [1:0] tmode);
-    case (tmode)
+  function automatic logic [1:0] mode_outputs(input logic [1:0] mode);
+    case (mode)
       2'b01:   return 2'b10;   // pair, feedback off
       2'b10:   return 2'b00;   // sensor, feedback off
       default: return 2'b01;   // conversion
@@ -60,12 +65,6 @@ module cal_ctrl (
   logic [4:0] frame_count;
   logic [4:0] test_mask;       // one-hot bit under test
   logic [1:0] tmode_applied;
-  logic [4:0] trim;
-  logic       round;
-  logic       cal;
-  logic       fb_en;
-  logic       int_rst;
-  logic       done;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -101,8 +100,8 @@ module cal_ctrl (
               state         <= FINISHED;
               done          <= 1'b1;
               round         <= 1'b0;
-              {cal, fb_en}  <= mode_outputs(tmode_sync);
-              tmode_applied <= tmode_sync;
+              {cal, fb_en}  <= mode_outputs(tmode_steady);
+              tmode_applied <= tmode_steady;
             end else begin
               state <= PAUSE;
             end
@@ -115,17 +114,48 @@ module cal_ctrl (
           int_rst <= 1'b0;
         end
 
-        // Any change of the synchronised pins, 00 to 11 included, resets the
+        // Any change of the accepted mode, 00 to 11 included, resets the
         // integrators for one frame.
         FINISHED: begin
-          int_rst       <= tmode_sync != tmode_applied;
-          tmode_applied <= tmode_sync;
-          {cal, fb_en}  <= mode_outputs(tmode_sync);
+          int_rst       <= tmode_steady != tmode_applied;
+          tmode_applied <= tmode_steady;
+          {cal, fb_en}  <= mode_outputs(tmode_steady);
         end
       endcase
     end
 
-  // OUTPUTS
-  assign out_bits = {done, int_rst, fb_en, cal, round, trim};
+  // COMPARATOR CLEAR
+  // The clear rises with int_rst, on the edge that reads comp, and falls one frame
+  // after int_rst, so the comparator next decides on int2 after its first update
+  // and never regenerates on a shorted input.
+  logic clear_hold;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) clear_hold <= 1'b1;
+    else        clear_hold <= int_rst;
+
+  assign cmp_clr = int_rst | clear_hold;
+
+endmodule
+
+// One input vector and one output vector, because vlnggen reorders ports.
+module cal_ctrl (
+  input  logic [4:0]  in_bits,    // tmode, comp, rst_n, clk
+  output logic [10:0] out_bits    // cmp_clr, done, int_rst, fb_en, cal, round, trim
+);
+
+  cal_ctrl_core core (
+    .clk     (in_bits[0]),
+    .rst_n   (in_bits[1]),
+    .comp    (in_bits[2]),
+    .tmode   (in_bits[4:3]),
+    .trim    (out_bits[4:0]),
+    .round   (out_bits[5]),
+    .cal     (out_bits[6]),
+    .fb_en   (out_bits[7]),
+    .int_rst (out_bits[8]),
+    .done    (out_bits[9]),
+    .cmp_clr (out_bits[10])
+  );
 
 endmodule

@@ -1,20 +1,22 @@
 * Capacitive readout core: charge amplifiers, integrators, comparator, drivers and clocks
 .subckt readout_core VDD VSS CLK RST_N VREF1 VREF2 STP STN MASS BS FRAME
-+ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ROUND CAL FBEN INTRST
++ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ROUND CAL FBEN INTRST CMPCLR
 
 * LOGIC INPUTS
-* cal_ctrl reaches the analog blocks through the kit's buffers
-xbt4 trim4 TRIM4 VDD VSS sg13g2_buf_1
-xbt3 trim3 TRIM3 VDD VSS sg13g2_buf_1
-xbt2 trim2 TRIM2 VDD VSS sg13g2_buf_1
-xbt1 trim1 TRIM1 VDD VSS sg13g2_buf_1
-xbt0 trim0 TRIM0 VDD VSS sg13g2_buf_1
-xbrd round ROUND VDD VSS sg13g2_buf_1
-xbcl cal CAL VDD VSS sg13g2_buf_1
-xbcb calb cal VDD VSS sg13g2_inv_1
-xbfb fben FBEN VDD VSS sg13g2_buf_1
-xbir intrst INTRST VDD VSS sg13g2_buf_1
-xbin intrstn intrst VDD VSS sg13g2_inv_1
+* cal_ctrl reaches the analog blocks through the kit's buffers. SPICE names are
+* case-insensitive, so every buffered net carries the suffix _b.
+xbt4 trim4_b TRIM4 VDD VSS sg13g2_buf_1
+xbt3 trim3_b TRIM3 VDD VSS sg13g2_buf_1
+xbt2 trim2_b TRIM2 VDD VSS sg13g2_buf_1
+xbt1 trim1_b TRIM1 VDD VSS sg13g2_buf_1
+xbt0 trim0_b TRIM0 VDD VSS sg13g2_buf_1
+xbrd round_b ROUND VDD VSS sg13g2_buf_1
+xbcl cal_b CAL VDD VSS sg13g2_buf_1
+xbcb calb_b cal_b VDD VSS sg13g2_inv_1
+xbfb fben_b FBEN VDD VSS sg13g2_buf_1
+xbir intrst_b INTRST VDD VSS sg13g2_buf_1
+xbin intrstn_b intrst_b VDD VSS sg13g2_inv_1
+xbcc cmpclr_b CMPCLR VDD VSS sg13g2_buf_1
 
 * CLOCKS
 xclk VDD VSS CLK RST_N pa pan pae pb pbn pc pcn pce pd pdn ph1 ph1n ph2 ph2n ph2e chop chopn frame_i clkgen
@@ -24,9 +26,9 @@ xbfr FRAME frame_i VDD VSS sg13g2_buf_1
 xbias VDD VSS ib1 ib2 ib3 ib4 vcmi vcmo bias_gen
 
 * EXCITATION
-xdrv VDD VSS VREF1 VREF2 STP STN calp caln ph1 ph2 pb pbn pc chop chopn cal fben sense_drive
-xpair VSS MASS calp caln cal calb cal_pair
-xtrim VDD VSS VREF1 MASS trim4 trim3 trim2 trim1 trim0 round pb pbn chop chopn trim_dac
+xdrv VDD VSS VREF1 VREF2 STP STN calp caln ph1 ph2 pb pbn pc chop chopn cal_b fben_b sense_drive
+xpair VSS MASS calp caln cal_b calb_b cal_pair
+xtrim VDD VSS VREF1 MASS trim4_b trim3_b trim2_b trim1_b trim0_b round_b pb pbn chop chopn trim_dac
 
 * CONVERTER AND DAC STAGES
 * converter joined in A and B and reset in A, DAC stage joined in C and D and reset in C
@@ -36,18 +38,18 @@ xdac VDD VSS MASS dacp dacn ib2 vcmi vcmo ph2 pc pcn pce ph2 ph1 charge_amp
 * FIRST INTEGRATOR
 * C1 samples the converter in C and D and is demodulated with that frame's chop state, which is CHOPN by slot B
 * C2 samples the DAC stage in A; its sign is the bit, or the chop state while the feedback is parked
-xsgn fbsign chop bit fben VDD VSS sg13g2_mux2_1
-xint1 VDD VSS convp convn dacp dacn int1p int1n chopn fbsign VDD intrst intrstn ib3 vcmi vcmo
+xsgn fbsign chop bit fben_b VDD VSS sg13g2_mux2_1
+xint1 VDD VSS convp convn dacp dacn int1p int1n chopn fbsign VDD intrst_b intrstn_b ib3 vcmi vcmo
 + ph2 ph2n ph2e pb pbn pa pan pae pb pbn ph1 ph2 sc_int ca=400f cb=400f cfb=800f
 
 * SECOND INTEGRATOR
 * C3 samples int1 in C, after its B update; C4 takes VREF2 against VSS as int2's own DAC
-xint2 VDD VSS int1p int1n VREF2 VSS int2p int2n VSS bit fben intrst intrstn ib4 vcmi vcmo
+xint2 VDD VSS int1p int1n VREF2 VSS int2p int2n VSS bit fben_b intrst_b intrstn_b ib4 vcmi vcmo
 + pc pcn pce pd pdn pc pcn pce pd pdn ph1 ph2 sc_int ca=200f cb=100f cfb=400f
 
 * COMPARATOR
 * evaluates in slot A, on int2 as left by slot D
-xcmp VDD VSS int2p int2n pa bit bitn strongarm
+xcmp VDD VSS int2p int2n pa pan cmpclr_b bit bitn strongarm
 xbbs BS bit VDD VSS sg13g2_buf_1
 
 * WIRING ESTIMATE

@@ -1,18 +1,10 @@
-cal_ctrl co-simulation smoke test
-
-.param vdd=1.2
+cosim: cal_ctrl through d_cosim and the kit buffers, bridge order checked by the search's result
 .param tframe=976.5625n
 .param tslot={tframe/4}
 .param trelease={5*tframe}
 .csparam vdd={vdd}
 .csparam tframe={tframe}
 .csparam tslot={tslot}
-.temp 27
-
-.lib cornerMOSlv.lib mos_tt
-.include sg13g2_stdcell.spice
-
-.option method=gear reltol=1e-4
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -38,16 +30,17 @@ aadc [frame_in rst_in comp_in tmode0_in tmode1_in] [frame rst_n comp tmode0 tmod
 
 * LOGIC
 * d_cosim takes each vector MSB first.
-.model cal_ctrl_model d_cosim(simulation="../build/cosim/cal_ctrl.so")
+.model cal_ctrl_model d_cosim(simulation="$ROOT/build/cosim/cal_ctrl.so")
 acal [tmode1 tmode0 comp rst_n frame]
-+ [done int_rst fb_en cal round trim4 trim3 trim2 trim1 trim0] cal_ctrl_model
++ [cmp_clr done int_rst fb_en cal round trim4 trim3 trim2 trim1 trim0] cal_ctrl_model
 
 * OUTPUT BUFFERS
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-adac [done int_rst fb_en cal round trim4 trim3 trim2 trim1 trim0]
-+ [done_dac int_rst_dac fb_en_dac cal_dac round_dac trim4_dac trim3_dac trim2_dac trim1_dac trim0_dac]
+adac [cmp_clr done int_rst fb_en cal round trim4 trim3 trim2 trim1 trim0]
++ [cmp_clr_dac done_dac int_rst_dac fb_en_dac cal_dac round_dac trim4_dac trim3_dac trim2_dac trim1_dac trim0_dac]
 + to_analog
 
+xbuf_cmp_clr cmp_clr_out cmp_clr_dac vdd vss sg13g2_buf_1
 xbuf_done    done_out    done_dac    vdd vss sg13g2_buf_1
 xbuf_int_rst int_rst_out int_rst_dac vdd vss sg13g2_buf_1
 xbuf_fb_en   fb_en_out   fb_en_dac   vdd vss sg13g2_buf_1
@@ -61,11 +54,7 @@ xbuf_trim0   trim0_out   trim0_dac   vdd vss sg13g2_buf_1
 
 .control
 set num_threads=1
-
-* d_cosim opens its library relative to the working directory, so the run
-* moves beside the deck before the library is loaded.
-cd $inputdir
-save rst_in done_out int_rst_out cal_out fb_en_out round_out trim4_out trim3_out trim2_out trim1_out trim0_out
+save rst_in cmp_clr_out done_out int_rst_out cal_out fb_en_out round_out trim4_out trim3_out trim2_out trim1_out trim0_out
 tran 50n 200u
 
 let half = vdd/2

@@ -1,0 +1,45 @@
+sign: int1's step in each chop state at +16 g with the feedback off, logic levels forced
+.param accel=16
+.include fixture.inc
+
+* RESET
+* FRAME rises 3.5 slots after time zero; the integrators are released 10 ns after FRAME edge 3
+.param trun={3.5*tslot+3*tframe+10n}
+vrst rst_n 0 pwl(0 0 {tframe/2} 0 {tframe/2+1n} {vdd})
+
+* FORCED LOGIC LEVELS: sensor, feedback off, trim code 16, comparator cleared
+vt4 trim4 0 {vdd}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+vrd round 0 0
+vcal cal 0 0
+vfb fben 0 0
+vcc cmpclr 0 {vdd}
+vir intrst 0 pwl(0 {vdd} {trun} {vdd} {trun+1n} 0)
+
+xcore vdd vss clk rst_n vref1 vref2 stp stn mass bs frame
++ trim4 trim3 trim2 trim1 trim0 round cal fben intrst cmpclr readout_core
+.include ../top/readout_core.spice
+
+* RUN
+* int1 is read in slot C of each frame, after its slot B update; two steps of each chop state
+.save v(frame) v(intrst) v(xcore.chop) v(xcore.int1p) v(xcore.int1n)
+.options klu
+.control
+set num_threads=1
+tran 61.03515625n 9u 0 30n
+rusage all
+let frames_run = 9e-6/976.5625e-9
+echo frames_run = $&frames_run
+linearize v(frame) v(intrst) v(xcore.chop) v(xcore.int1p) v(xcore.int1n)
+let frame = v(frame)
+let intrst = v(intrst)
+let chop = v(xcore.chop)
+let int1p = v(xcore.int1p)
+let int1n = v(xcore.int1n)
+set wr_singlescale
+set wr_vecnames
+wrdata sign.txt frame intrst chop int1p int1n
+.endc
