@@ -62,3 +62,43 @@ The plan was broken by concrete cases before any design work. The table keeps ea
      - Only the longest run had a CPU budget, and 2 s a frame had no measured basis.
      - The 10-frame whole-circuit run at ss_cold was timed first and is recorded in the README.
      - README, "Simulation cost". The measured cost is far above 2 s a frame; see ``doc/failures.rst``.
+
+Second round
+------------
+
+The first cut was read as netlists and its whole-circuit runs were timed. The plan then changed in the places below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R11
+     - serious
+     - A slot counter moved into the co-simulated logic would set every non-overlap by ideal bridge delays, and at the fast corner the 5 ns gap closes after about 3.5 ns.
+     - The slot timing stays in ``clkgen`` as transistors.
+     - The whole-circuit benches at every corner (``frames10``, ``sign``, the conversion and ``cal`` benches); ``frame_edges`` in ``meas/frames.py`` refuses a record whose FRAME edges are not one frame apart.
+   * - R12
+     - serious
+     - A comparator clear tied to int_rst leaves the first decision after a reset on a shorted int2, and a clear that rises before the read erases the search's decision.
+     - ``cal_ctrl`` drives ``cmp_clr`` from the edge on which int_rst rises, after comp has been read on that edge, until one frame after int_rst falls. ``strongarm`` holds precharge and clears its bit while CLR is high, so the first decision after a reset is made on int2 after its first update.
+     - ``benches/cal_ctrl_tb.sv``: the comparator model reads 0 while the clear is high, so a read inside the clear keeps every bit and fails the residual check; the clear is checked against int_rst at every edge of every search and TMODE change. ``cosim`` checks the bridge order.
+   * - R13
+     - serious
+     - Conversion benches with a loaded mid code and no search do not measure the rows, which read "after calibration".
+     - The conversion benches run the real sequence, 348 frames with the search.
+     - ``conv_p16``, ``conv_zero``, ``conv_m16``.
+   * - R14
+     - serious
+     - The CPU budget did not close with the measured levers.
+     - Budget restated from measurements: 6 s a frame at every corner, printed by each whole-circuit bench.
+     - ``cpu_s_per_frame`` and ``newton_per_frame`` from every whole-circuit bench (``meas/cost.py``); README's cost table.
+   * - R15
+     - minor
+     - 0.1 V of overdrive on a 0.5 um transmission gate at 0.54 V is not there once the body effect is counted.
+     - Mid-rail switches are sized from their on-resistance at ss_cold with body effect, and each is listed with its resistance and time constant beside the device.
+     - ``stage_step`` at ss_cold; ``doc/failures/mid_rail_switches.rst``.
