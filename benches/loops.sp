@@ -95,6 +95,8 @@ compose case_probe values 1 2 3 3 4 4 5 5 6 6
 let margin = vector(10)
 let crossing = vector(10)
 let found = vector(10)
+let ota_gain = vector(10)
+let point_valid = vector(10)
 
 let index = 0
 while index < 10
@@ -103,7 +105,26 @@ while index < 10
   alterparam slot = $&this_slot
   alterparam probe = $&this_probe
 
+  * OPERATING POINT CHECK
+  * When gmin and source stepping fail, ngspice silently takes a transient operating point. The
+  * 1 TH holds carry no current in it, so the summing nodes and CMFB nodes sit wherever the
+  * transient left them and the loop gains are read around a wrong point. In a true DC solution
+  * every hold inductor has zero volts across it.
   alterparam port = 1
+  reset
+  op
+  let hold_error = abs(v(cm_conv) - v(xconv.xota.cmc)) + abs(v(cm_dac) - v(xdac.xota.cmc))
+  let hold_error = hold_error + abs(v(cm_int1) - v(xint1.xota.cmc)) + abs(v(cm_int2) - v(xint2.xota.cmc))
+  let sum_error = abs(v(xconv.inp) - v(vcmi)) + abs(v(xconv.inn) - v(vcmi))
+  let sum_error = sum_error + abs(v(xdac.inp) - v(vcmi)) + abs(v(xdac.inn) - v(vcmi))
+  let sum_error = sum_error + abs(v(xint1.sp) - v(vcmi)) + abs(v(xint1.sn) - v(vcmi))
+  let sum_error = sum_error + abs(v(xint2.sp) - v(vcmi)) + abs(v(xint2.sn) - v(vcmi))
+  let point_valid[index] = 1
+  if hold_error > 1m or sum_error > 1m
+    echo loops: no DC operating point in case $&index: holds off by $&hold_error V, summing nodes by $&sum_error V
+    let point_valid[index] = 0
+  end
+
   reset
   ac dec 40 10 10g
   set input_plot = $curplot
@@ -157,6 +178,9 @@ while index < 10
   end
   let z11 = {$input_plot}.in_diff
   let z21 = {$input_plot}.out_diff
+  * the amplifier's own gain, output over input at 10 Hz, where the test current meets no other path
+  let own_gain = mag(z21/z11)
+  let ota_gain[index] = db(own_gain[0])
   let loop = z12*(z12 - z21)/(z11*z22 - z12*z12)
   let loop_mag = mag(loop)
   let loop_phase = 180/pi*cph(loop)
@@ -173,7 +197,7 @@ while index < 10
   * negative feedback: T is positive where it peaks
   let at_peak = loop_mag >= vecmax(loop_mag)
   let peak_real = mean(real(loop)*at_peak)
-  if ugf > 0 and peak_real > 0
+  if ugf > 0 and peak_real > 0 and point_valid[index] = 1
     let margin[index] = 180 + min(phase_ugf, phase_last)
     let crossing[index] = ugf/1e6
     let found[index] = 1
@@ -187,14 +211,18 @@ end
 if found[0] = 1
   let int1_pm = margin[0]
   let int1_ugf = crossing[0]
+  let int1_gain = ota_gain[0]
   echo int1_pm_deg = $&int1_pm
   echo int1_ugf_mhz = $&int1_ugf
+  echo int1_gain_db = $&int1_gain
 end
 if found[1] = 1
   let int2_pm = margin[1]
   let int2_ugf = crossing[1]
+  let int2_gain = ota_gain[1]
   echo int2_pm_deg = $&int2_pm
   echo int2_ugf_mhz = $&int2_ugf
+  echo int2_gain_db = $&int2_gain
 end
 let amplifier = 0
 let cm_all = 1

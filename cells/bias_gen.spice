@@ -19,21 +19,22 @@ XNsense start casn VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 XNkick pgate start ngate VSS sg13_lv_nmos w=1u l=1u ng=1
 
 * OUTPUT CASCODE BIAS
-* The output drains sit at I x Rcas, which is PTAT like the weak-inversion saturation voltage (about 6 Ut).
-* Lower would starve the sinks when hot, higher would push the cascodes out of saturation on the 0.33 V pin at ss_cold.
+* The output drains sit at I x Rcas, which is PTAT like the saturation voltage of the output devices.
+* At ss_cold that is 0.25 V, 0.15 V above it. The amplifiers' IB pins sit at 0.57 V or more, so the
+* cascodes keep 0.3 V.
 XPcas vcas pgate VDD VDD sg13_lv_pmos w=4u l=4u ng=1  $ 1.25 uA
 XNcas vcas vcas cassrc VSS sg13_lv_nmos w=2u l=1u ng=1  $ same current density as the output cascodes
-XRcas cassrc VSS VSS rppd w=1u l=120u b=3  $ 125 kOhm, 0.16 V at tt
+XRcas cassrc VSS VSS rppd w=1u l=202u b=3  $ 210 kOhm, 0.32 V at tt
 
 * BIAS OUTPUTS
-* Each sinks 10 uA at tt from an amplifier's PMOS input diode.
-XNout1 drain1 ngate VSS VSS sg13_lv_nmos w=8u l=4u ng=2 m=4  $ four units, 10 uA
+* Each sinks 13 uA at tt (8 uA at ss_cold, 20 uA at ff_hot) from an amplifier's PMOS input diode.
+XNout1 drain1 ngate VSS VSS sg13_lv_nmos w=8u l=4u ng=2 m=5  $ five units, so an amplifier's tail is 32 uA at ss_cold
 XNcasout1 IB1 vcas drain1 VSS sg13_lv_nmos w=16u l=1u ng=2  $ output current within 1.3% over a 0.45 V pin swing
-XNout2 drain2 ngate VSS VSS sg13_lv_nmos w=8u l=4u ng=2 m=4
+XNout2 drain2 ngate VSS VSS sg13_lv_nmos w=8u l=4u ng=2 m=5
 XNcasout2 IB2 vcas drain2 VSS sg13_lv_nmos w=16u l=1u ng=2
-XNout3 drain3 ngate VSS VSS sg13_lv_nmos w=8u l=4u ng=2 m=4
+XNout3 drain3 ngate VSS VSS sg13_lv_nmos w=8u l=4u ng=2 m=5
 XNcasout3 IB3 vcas drain3 VSS sg13_lv_nmos w=16u l=1u ng=2
-XNout4 drain4 ngate VSS VSS sg13_lv_nmos w=8u l=4u ng=2 m=4
+XNout4 drain4 ngate VSS VSS sg13_lv_nmos w=8u l=4u ng=2 m=5
 XNcasout4 IB4 vcas drain4 VSS sg13_lv_nmos w=16u l=1u ng=2
 
 * DIVIDER
