@@ -13,20 +13,21 @@ cpad_m mass 0 1.5p
 .param tslot=244.140625n tframe={4*tslot}
 
 * REFERENCES
+* A transient ramps them up from zero with VDD; an operating point takes the dc value.
 vvss vss 0 0
-vref1 vref1_src 0 {vref1}
+vref1 vref1_src 0 dc {vref1} pwl(0 0 200n {vref1})
 rref1 vref1_src vref1 100
 cref1 vref1 0 20p
-vref2 vref2_src 0 {vref2}
+vref2 vref2_src 0 dc {vref2} pwl(0 0 200n {vref2})
 rref2 vref2_src vref2 100
 cref2 vref2 0 20p
 
 * LOGIC LEVELS
-* conversion with feedback on, trim code 16 and the rounding unit parked
+* conversion with feedback on, trim code 16 and the rounding unit parked; high levels follow VDD
 vcal cal 0 0
-vcalb calb 0 {vdd}
-vfben fben 0 {vdd}
-vtrim4 trim4 0 {vdd}
+vcalb calb vdd 0
+vfben fben vdd 0
+vtrim4 trim4 vdd 0
 vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
@@ -38,7 +39,7 @@ xbias vdd vss ib1 ib2 ib3 ib4 vcmi vcmo bias_gen
 
 * EXCITATION
 xdrv vdd vss vref1 vref2 stp stn calp caln ph1 ph2 pb pbn pc chop chopn cal fben sense_drive
-xpair vss mass calp caln cal calb cal_pair
+xpair vss mass calp caln cal calb vcmi cal_pair
 xtrim vdd vss vref1 mass trim4 trim3 trim2 trim1 trim0 round pb pbn chop chopn trim_dac
 
 * CONVERTER AND DAC STAGES
@@ -47,21 +48,9 @@ xdac vdd vss mass dacp dacn ib2 vcmi vcmo ph2 pc pcn pce ph2 ph1 charge_amp
 
 * FIRST INTEGRATOR
 * the next stage of both: C1 samples the converter in C and D, C2 the DAC stage in A
-xint1 vdd vss convp convn dacp dacn int1p int1n chopn fbsign vdd intrst intrstn ib3 vcmi vcmo
-+ ph2 ph2n ph2e pb pbn pa pan pae pb pbn ph1 ph2 sc_int ca=400f cb=400f cfb=800f
-
-* CMFB OPERATING POINT
-* A CMFB control node only holds charge, so nothing sets it at DC. Each is fed through the
-* inductance cmfb_hold, which the bench sets, from the level its switched capacitors settle
-* to: output common mode less VCMO plus vbn. The inductor sets the operating point and so
-* the starting charge, and carries no current that matters at the frequencies or over the
-* times simulated.
-bcm_conv cm_conv 0 v=0.5*(v(convp)+v(convn))-v(vcmo)+v(xconv.xota.vbn)
-lcm_conv cm_conv xconv.xota.cmc {cmfb_hold}
-bcm_dac cm_dac 0 v=0.5*(v(dacp)+v(dacn))-v(vcmo)+v(xdac.xota.vbn)
-lcm_dac cm_dac xdac.xota.cmc {cmfb_hold}
-bcm_int1 cm_int1 0 v=0.5*(v(int1p)+v(int1n))-v(vcmo)+v(xint1.xota.vbn)
-lcm_int1 cm_int1 xint1.xota.cmc {cmfb_hold}
+xint1 vdd vss sum1p sum1n int1p int1n intrst intrstn ib3 vcmi vcmo ph1 ph2 sc_int cfb=800f
+xint1a vdd vss convp convn sum1p sum1n ph2 ph2n ph2e pb pbn chopn chop vcmi sc_input_signed c=400f
+xint1b vdd vss dacp dacn sum1p sum1n pa pan pae pb pbn fbsign fbsignn vcmi sc_input_signed c=400f
 
 * WIRING ESTIMATE
 cw_mass mass 0 100f

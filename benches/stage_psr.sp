@@ -1,29 +1,31 @@
 stage_psr: converter output moved by a 20 mV VDD step just before the sense slot, +16 g
 .param accel=16 supply_step=0
-.param cmfb_hold=1e6  $ a larger value stops the first time step
 .include stage.inc
 
 * SUPPLY STEP
-* The supply rises 6 ns before the clock edge that opens slot B of the first whole frame,
-* while the converter is still reset. VCMI and VCMO follow it over about a microsecond, so
-* the output is sampled in that frame and the three after it.
-.param step_at={4*tslot+tslot/2-6n}
-vvdd vdd 0 pwl(0 {vdd} {step_at} {vdd} {step_at+1n} {vdd+supply_step})
+* The run starts from power-up and RST_N is released half a frame later. The supply rises
+* 6 ns before the clock edge that opens slot B of the fifth frame after release, while the
+* converter is still reset. VCMI and VCMO follow it over about a microsecond, so the output
+* is sampled in that frame and the three after it.
+.param trelease={tframe/2} step_frame=5
+.param step_at={trelease+tslot/2+step_frame*tframe-6n}
+vvdd vdd 0 pwl(0 0 200n {vdd} {step_at} {vdd} {step_at+1n} {vdd+supply_step})
 
 * CLOCK
 vclk clk_src 0 pulse(0 {vdd} {tslot/2} 1n 1n {tslot/2-1n} {tslot})
 rclk clk_src clk 50
-vrst rst_n 0 pwl(0 0 {tslot/4} 0 {tslot/4+1n} {vdd})
+cpad_clk clk 0 10p
+vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
 xclk vdd vss clk rst_n pa pan pae pb pbn pc pcn pce pd pdn ph1 ph1n ph2 ph2n ph2e chop chopn frame clkgen
 cw_pd pd 0 20f
 
 * FIRST INTEGRATOR HELD
-vintrst intrst 0 {vdd}
+vintrst intrst vdd 0
 vintrstn intrstn 0 0
 vfbsign fbsign 0 0
+vfbsignn fbsignn vdd 0
 
 * The slot flip-flops miscount at reltol 2e-3 and 5e-4, so the tolerance is kept at 1e-4.
-* Gear stopped once at ss_cold and 85 C where trap did not; both give the same waveform.
 * Plates that no switch holds at the start have no DC level, so 1 TOhm from every node to
 * ground gives them one. It moves no node by more than a microvolt over the run.
 .option method=trap reltol=1e-4 vntol=1e-5 abstol=1e-10 rshunt=1e12
@@ -38,16 +40,16 @@ let count = 0
 foreach supply 0 0.02
   alterparam supply_step = $supply
   reset
-  tran 0.1n 4.35u 0 1n
+  tran 0.1n 8.7u 0 1n
   let output = v(convp) - v(convn)
 
   * SAMPLES
-  * Each is taken 2 ns before PB falls, ahead of the switch edges. The first fall of PB
-  * ends the short frame after reset.
+  * Each is taken 2 ns before PB falls, ahead of the switch edges. PB first falls at the
+  * end of the first frame after release, so the step's frame ends at its sixth fall.
   let index = 0
   while index < 4
-    let edge_count = index + 2
-    let nominal = 366.2109375e-9 + (index + 1)*976.5625e-9
+    let edge_count = index + 6
+    let nominal = 854.4921875e-9 + (index + 5)*976.5625e-9
     let b_end = -1
     meas tran b_end when v(pb)=0.5 fall=$&edge_count
     let sample = 10

@@ -18,8 +18,10 @@ xcfn inp OUTN cap_cmim w=25.7u l=25.7u
 * The input switches open on the early edge, so the output switch injects nothing that stays.
 xrs_inn inn RESETE VCMI VSS sg13_lv_nmos w=2u l=0.13u
 xrs_inp inp RESETE VCMI VSS sg13_lv_nmos w=2u l=0.13u
-xro_n OUTP RESET OUTN VSS sg13_lv_nmos w=1u l=0.13u
-xro_p OUTP RESETN OUTN VDD sg13_lv_pmos w=2u l=0.13u
+* Both outputs sit at VCMO, mid-rail, where a minimum-length gate does not conduct at ss_cold.
+* The gate pair below is 2.4 kOhm there (3.7 kOhm at worst, 0.64 V), 1.5 ns on the outputs.
+xro_n OUTP RESET OUTN VSS sg13_lv_nmos w=4u l=0.5u
+xro_p OUTP RESETN OUTN VDD sg13_lv_pmos w=8u l=0.5u ng=2
 
 * WIRING ESTIMATE
 cw1 inn VSS 20f

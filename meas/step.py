@@ -5,6 +5,10 @@ from meas.post import folder, run, supply
 from meas.settle import worst_settle
 from meas.wave import MeasurementError, edges, read, sample
 
+# The final value is read this long before AMP falls through VDD/2. The switches that end the
+# slot start to move the output as the edge begins, so a reading on the edge counts their kick.
+GUARD = 2e-9
+
 
 def measure(argv):
     parser = argparse.ArgumentParser(prog="python3 -m meas.step")
@@ -23,7 +27,7 @@ def measure(argv):
     for rise in rises:
         later = falls[falls > rise]
         if later.size:
-            windows.append((float(rise), float(later[0])))
+            windows.append((float(rise), float(later[0]) - GUARD))
     if not windows:
         raise MeasurementError("AMP has no complete pulse in the record")
 

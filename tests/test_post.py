@@ -7,6 +7,7 @@ import pytest
 from conftest import CASES
 from meas.cal import cycles
 from meas.frames import TFRAME, TSLOT
+from meas.settle import settle_time
 
 # Figures that make_cases.py built into the synthetic records
 PREDICTION_16G = 2 * (2.5e-8 * 16 * 9.80665 / 5.0) / 3.5e-6
@@ -90,17 +91,36 @@ def test_offset_figures(post):
 
 
 # STAGE STEP
-def test_step_figures(post):
-    code, shown, _ = post("meas.step", CASES / "step")
+# Both records end each pulse with a 0.6 mV kick from the slot's own switches (make_cases.py)
+STEP_WIDTH = 234e-9
+STEP_GUARD = 2e-9
+
+
+def settle(tau, width=STEP_WIDTH - STEP_GUARD):
+    tail = math.exp(-width / tau)
+    return -tau * math.log(1e-3 * (1 - tail) + tail)
+
+
+@pytest.mark.parametrize("case, step_v", [
+    ("step", -0.3162 * (1 - math.exp(-(STEP_WIDTH - STEP_GUARD) / 15e-9))),
+    ("step_swapped", -0.3162 * (1 - math.exp(-(STEP_WIDTH - STEP_GUARD) / 20e-9))),
+])
+def test_step_figures(post, case, step_v):
+    # the 20 ns pulse is the slow one whether it comes first or last
+    code, shown, _ = post("meas.step", CASES / case)
     assert code == 0
-    width = 234e-9
-
-    def settle(tau):
-        tail = math.exp(-width / tau)
-        return -tau * math.log(1e-3 * (1 - tail) + tail)
-
     assert shown["settle_ns"] == pytest.approx(settle(20e-9) * 1e9, rel=1e-3)
-    assert shown["step_v"] == pytest.approx(-0.3162 * (1 - math.exp(-width / 15e-9)), abs=1e-8)
+    assert shown["step_v"] == pytest.approx(step_v, abs=1e-8)
+
+
+def test_step_reading_on_the_edge_counts_the_kick():
+    # the final value taken where AMP falls, as before the guard, reads the whole window
+    data = np.loadtxt(CASES / "step" / "step.txt", skiprows=1)
+    time, output = data[:, 0], data[:, 1] - data[:, 2]
+    start = 50e-9
+    on_edge = settle_time(time, output, start, start + STEP_WIDTH)
+    assert on_edge > 0.9 * STEP_WIDTH
+    assert on_edge > 1.5 * settle(20e-9)
 
 
 # MISSING AND GARBLED INPUT

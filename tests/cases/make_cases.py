@@ -225,23 +225,28 @@ def offset_case(folder):
 
 
 # STAGE STEP
+# Slow step first, then the fast one with the sign swapped; the second case has them the other way
 STEP_PULSES = [(50e-9, 0.3162, 20e-9), (450e-9, -0.3162, 15e-9)]   # start, final, tau
+STEP_SWAPPED = [(50e-9, 0.3162, 15e-9), (450e-9, -0.3162, 20e-9)]
 STEP_WIDTH = 234e-9
+# The switches that end the slot move the output 0.6 mV, twice the 0.1% band, as AMP falls
+STEP_KICK = 0.6e-3
+STEP_KICK_LEAD = 0.8e-9
 
 
-def step_case(folder):
-    time = np.arange(0, 720e-9, 0.5e-9)
+def step_case(folder, name, pulses):
+    time = np.arange(0, 720e-9, 0.25e-9)
     output = np.zeros(time.shape)
     amp = np.zeros(time.shape)
-    for start, final, tau in STEP_PULSES:
+    for start, final, tau in pulses:
         end = start + STEP_WIDTH
-        active = (time >= start) & (time <= end)
-        output[active] = final * (1 - np.exp(-(time[active] - start) / tau))
-        held = (time > end) & (time < end + 100e-9)
-        output[held] = final * (1 - math.exp(-STEP_WIDTH / tau))
+        active = (time >= start) & (time <= end + 100e-9)
+        settled = final * (1 - np.exp(-(np.minimum(time, end) - start) / tau))
+        kick = math.copysign(STEP_KICK, final) * np.clip((time - end) / STEP_KICK_LEAD + 1, 0, 1)
+        output[active] = settled[active] + kick[active]
         amp += VDD * np.clip((time - start) / 1e-9 + 0.5, 0, 1) * np.clip((end - time) / 1e-9 + 0.5, 0, 1)
 
-    with open(folder / "step" / "step.txt", "w") as handle:
+    with open(folder / name / "step.txt", "w") as handle:
         handle.write("time v(outp) v(outn) v(amp)\n")
         for row in zip(time, VCM + output / 2, VCM - output / 2, amp):
             handle.write(" ".join(f"{value:.10g}" for value in row) + "\n")
@@ -278,7 +283,7 @@ def garbled_cases(folder):
             handle.write(header + "\n" + "\n".join(rows) + "\n" + MARK)
 
 
-FOLDERS = ("conv", "cal", "offset", "step") + tuple(f"{bench}_garbled" for bench in GARBLED)
+FOLDERS = ("conv", "cal", "offset", "step", "step_swapped") + tuple(f"{bench}_garbled" for bench in GARBLED)
 
 
 def main(folder=HERE):
@@ -288,7 +293,8 @@ def main(folder=HERE):
     conv_case(folder)
     cal_case(folder)
     offset_case(folder)
-    step_case(folder)
+    step_case(folder, "step", STEP_PULSES)
+    step_case(folder, "step_swapped", STEP_SWAPPED)
     garbled_cases(folder)
 
 
