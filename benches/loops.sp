@@ -5,11 +5,12 @@ loops: integrator loop gains in their integrating slots and the four CMFB loops 
 .include stage.inc
 
 * SECOND INTEGRATOR AND COMPARATOR
-xint2 vdd vss int1p int1n vref2 vss int2p int2n vss bit fben intrst intrstn ib4 vcmi vcmo
-+ pc pcn pce pd pdn pc pcn pce pd pdn ph1 ph2 sc_int ca=200f cb=100f cfb=400f
+xint2 vdd vss sum2p sum2n int2p int2n intrst intrstn ib4 vcmi vcmo ph1 ph2 sc_int cfb=400f
+xint2a vdd vss int1p int1n sum2p sum2n pc pcn pce pd pdn vcmi sc_input c=200f
+xint2b vss vref2 vss sum2p sum2n pc pce pd bit bitn fben vcmi sc_input_dac c=100f
 * The comparator is held in precharge, because a latch deciding between equal inputs has
 * no DC solution; it loads int2 as it does outside slot A.
-xcmp vdd vss int2p int2n vss bit bitn strongarm
+xcmp vdd vss int2p int2n vss vdd vdd bit bitn strongarm
 cw_int2p int2p 0 20f
 cw_int2n int2n 0 20f
 cw_pd pd 0 20f
@@ -36,6 +37,7 @@ vchopn chopn 0 {vdd}
 vintrst intrst 0 0
 vintrstn intrstn 0 {vdd}
 vfbsign fbsign 0 0
+vfbsignn fbsignn 0 {vdd}
 vvdd vdd 0 {vdd}
 
 * OPERATING POINT
@@ -48,10 +50,10 @@ lsum_cp vcmi xconv.inp 1e12
 lsum_cn vcmi xconv.inn 1e12
 lsum_dp vcmi xdac.inp 1e12
 lsum_dn vcmi xdac.inn 1e12
-lsum_1p vcmi xint1.sp 1e12
-lsum_1n vcmi xint1.sn 1e12
-lsum_2p vcmi xint2.sp 1e12
-lsum_2n vcmi xint2.sn 1e12
+lsum_1p vcmi sum1p 1e12
+lsum_1n vcmi sum1n 1e12
+lsum_2p vcmi sum2p 1e12
+lsum_2n vcmi sum2n 1e12
 * int2's CMFB node starts like the others in the fixture
 bcm_int2 cm_int2 0 v=0.5*(v(int2p)+v(int2n))-v(vcmo)+v(xint2.xota.vbn)
 lcm_int2 cm_int2 xint2.xota.cmc {cmfb_hold}
@@ -63,12 +65,12 @@ lcm_int2 cm_int2 xint2.xota.cmc {cmfb_hold}
 * T = z12 (z12 - z21) / (z11 z22 - z12^2).
 * probe 1 and 2: int1 and int2 differential; 3 to 6: CMFB of converter, DAC stage, int1, int2
 .param in1={port==1 ? 1 : 0} out1={port==2 ? 1 : 0}
-iin1p 0 xint1.sp dc 0 ac {probe==1 ? in1 : 0}
-iin1n xint1.sn 0 dc 0 ac {probe==1 ? in1 : 0}
+iin1p 0 sum1p dc 0 ac {probe==1 ? in1 : 0}
+iin1n sum1n 0 dc 0 ac {probe==1 ? in1 : 0}
 iout1p 0 int1p dc 0 ac {probe==1 ? out1 : 0}
 iout1n int1n 0 dc 0 ac {probe==1 ? out1 : 0}
-iin2p 0 xint2.sp dc 0 ac {probe==2 ? in1 : 0}
-iin2n xint2.sn 0 dc 0 ac {probe==2 ? in1 : 0}
+iin2p 0 sum2p dc 0 ac {probe==2 ? in1 : 0}
+iin2n sum2n 0 dc 0 ac {probe==2 ? in1 : 0}
 iout2p 0 int2p dc 0 ac {probe==2 ? out1 : 0}
 iout2n int2n 0 dc 0 ac {probe==2 ? out1 : 0}
 icm_conv 0 xconv.xota.cmc dc 0 ac {probe==3 ? in1 : 0}
@@ -117,8 +119,8 @@ while index < 10
   let hold_error = hold_error + abs(v(cm_int1) - v(xint1.xota.cmc)) + abs(v(cm_int2) - v(xint2.xota.cmc))
   let sum_error = abs(v(xconv.inp) - v(vcmi)) + abs(v(xconv.inn) - v(vcmi))
   let sum_error = sum_error + abs(v(xdac.inp) - v(vcmi)) + abs(v(xdac.inn) - v(vcmi))
-  let sum_error = sum_error + abs(v(xint1.sp) - v(vcmi)) + abs(v(xint1.sn) - v(vcmi))
-  let sum_error = sum_error + abs(v(xint2.sp) - v(vcmi)) + abs(v(xint2.sn) - v(vcmi))
+  let sum_error = sum_error + abs(v(sum1p) - v(vcmi)) + abs(v(sum1n) - v(vcmi))
+  let sum_error = sum_error + abs(v(sum2p) - v(vcmi)) + abs(v(sum2n) - v(vcmi))
   let point_valid[index] = 1
   if hold_error > 1m or sum_error > 1m
     echo loops: no DC operating point in case $&index: holds off by $&hold_error V, summing nodes by $&sum_error V
@@ -128,10 +130,10 @@ while index < 10
   reset
   ac dec 40 10 10g
   set input_plot = $curplot
-  let in_diff = v(xint1.sp) - v(xint1.sn)
+  let in_diff = v(sum1p) - v(sum1n)
   let out_diff = v(int1p) - v(int1n)
   if this_probe = 2
-    let in_diff = v(xint2.sp) - v(xint2.sn)
+    let in_diff = v(sum2p) - v(sum2n)
     let out_diff = v(int2p) - v(int2n)
   end
   if this_probe = 3
@@ -154,10 +156,10 @@ while index < 10
   alterparam port = 2
   reset
   ac dec 40 10 10g
-  let z12 = v(xint1.sp) - v(xint1.sn)
+  let z12 = v(sum1p) - v(sum1n)
   let z22 = v(int1p) - v(int1n)
   if this_probe = 2
-    let z12 = v(xint2.sp) - v(xint2.sn)
+    let z12 = v(sum2p) - v(sum2n)
     let z22 = v(int2p) - v(int2n)
   end
   if this_probe = 3

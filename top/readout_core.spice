@@ -27,7 +27,7 @@ xbias VDD VSS ib1 ib2 ib3 ib4 vcmi vcmo bias_gen
 
 * EXCITATION
 xdrv VDD VSS VREF1 VREF2 STP STN calp caln ph1 ph2 pb pbn pc chop chopn cal_b fben_b sense_drive
-xpair VSS MASS calp caln cal_b calb_b cal_pair
+xpair VSS MASS calp caln cal_b calb_b vcmi cal_pair
 xtrim VDD VSS VREF1 MASS trim4_b trim3_b trim2_b trim1_b trim0_b round_b pb pbn chop chopn trim_dac
 
 * CONVERTER AND DAC STAGES
@@ -39,13 +39,16 @@ xdac VDD VSS MASS dacp dacn ib2 vcmi vcmo ph2 pc pcn pce ph2 ph1 charge_amp
 * C1 samples the converter in C and D and is demodulated with that frame's chop state, which is CHOPN by slot B
 * C2 samples the DAC stage in A; its sign is the bit, or the chop state while the feedback is parked
 xsgn fbsign chop bit fben_b VDD VSS sg13g2_mux2_1
-xint1 VDD VSS convp convn dacp dacn int1p int1n chopn fbsign VDD intrst_b intrstn_b ib3 vcmi vcmo
-+ ph2 ph2n ph2e pb pbn pa pan pae pb pbn ph1 ph2 sc_int ca=400f cb=400f cfb=800f
+xsgnn fbsignn fbsign VDD VSS sg13g2_inv_1
+xint1 VDD VSS sum1p sum1n int1p int1n intrst_b intrstn_b ib3 vcmi vcmo ph1 ph2 sc_int cfb=800f
+xint1a VDD VSS convp convn sum1p sum1n ph2 ph2n ph2e pb pbn chopn chop vcmi sc_input_signed c=400f
+xint1b VDD VSS dacp dacn sum1p sum1n pa pan pae pb pbn fbsign fbsignn vcmi sc_input_signed c=400f
 
 * SECOND INTEGRATOR
 * C3 samples int1 in C, after its B update; C4 takes VREF2 against VSS as int2's own DAC
-xint2 VDD VSS int1p int1n VREF2 VSS int2p int2n VSS bit fben_b intrst_b intrstn_b ib4 vcmi vcmo
-+ pc pcn pce pd pdn pc pcn pce pd pdn ph1 ph2 sc_int ca=200f cb=100f cfb=400f
+xint2 VDD VSS sum2p sum2n int2p int2n intrst_b intrstn_b ib4 vcmi vcmo ph1 ph2 sc_int cfb=400f
+xint2a VDD VSS int1p int1n sum2p sum2n pc pcn pce pd pdn vcmi sc_input c=200f
+xint2b VSS VREF2 VSS sum2p sum2n pc pce pd bit bitn fben_b vcmi sc_input_dac c=100f
 
 * COMPARATOR
 * evaluates in slot A, on int2 as left by slot D
