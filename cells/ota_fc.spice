@@ -74,19 +74,21 @@ xccn cmc OUTN cap_cmim w=8.2u l=8.2u
 xcsp csp_l cs_r cap_cmim w=8.2u l=8.2u  $ 100 fF
 xcsn csn_l cs_r cap_cmim w=8.2u l=8.2u
 * On-resistance at ss_cold (1.08 V, -40 C, body at VSS or VDD) and time constant with Cs:
-*   VCMO side, NMOS at 0.54 V: 15 kOhm, 1.5 ns
+*   VCMO side, NMOS at 0.54 V: 33 kOhm, 3.3 ns
 *   output side, 0.30 to 0.78 V: NMOS half below 0.6 V, PMOS half above, at most 19 kOhm (0.6 V), 1.9 ns
-*   vbn and cmc side, 0.34 V: 3.6 kOhm, 0.7 ns with both Cs
+*   vbn and cmc side, NMOS at 0.34 V: 6.5 kOhm, 1.3 ns with both Cs
+* The VCMO and cmc sides are kept small because their channel charge shifts the output common mode
+* (5 mV at tt, 12 mV at ff_hot).
 * The PMOS half of each output switch is driven by PH1, so it also conducts in the non-overlap gaps.
 * That is harmless because the VCMO and cmc sides are open then, and it breaks before xs1 makes.
-xs1 csp_l PH1 VCMO VSS sg13_lv_nmos w=1u l=0.5u
+xs1 csp_l PH1 VCMO VSS sg13_lv_nmos w=0.5u l=0.5u
 xs3 csp_l PH2 OUTP VSS sg13_lv_nmos w=1u l=0.5u
 xs3p csp_l PH1 OUTP VDD sg13_lv_pmos w=2u l=0.13u
-xs5 csn_l PH1 VCMO VSS sg13_lv_nmos w=1u l=0.5u
+xs5 csn_l PH1 VCMO VSS sg13_lv_nmos w=0.5u l=0.5u
 xs7 csn_l PH2 OUTN VSS sg13_lv_nmos w=1u l=0.5u
 xs7p csn_l PH1 OUTN VDD sg13_lv_pmos w=2u l=0.13u
-xs2 cs_r PH1 vbn VSS sg13_lv_nmos w=1u l=0.5u
-xs4 cs_r PH2 cmc VSS sg13_lv_nmos w=1u l=0.5u
+xs2 cs_r PH1 vbn VSS sg13_lv_nmos w=0.5u l=0.3u
+xs4 cs_r PH2 cmc VSS sg13_lv_nmos w=0.5u l=0.3u
 
 * OPERATING POINT GUESSES
 * Levels at tt. From zero volts the high-gain boost and CMFB loops defeat gmin and source stepping,

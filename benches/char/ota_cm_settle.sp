@@ -41,7 +41,7 @@ cw_inn inn 0 20f
 * summing nodes to VCMI, outputs shorted to each other so the CMFB alone sets their level
 xrs_inp inp reset vcmi 0 sg13_lv_nmos w=2u l=0.13u
 xrs_inn inn reset vcmi 0 sg13_lv_nmos w=2u l=0.13u
-xro_n outp reset outn 0 sg13_lv_nmos w=1u l=0.13u
+xro_n outp reset outn 0 sg13_lv_nmos w=1u l=0.5u  $ L = 0.5 um, so the short conducts at mid-rail at ss_cold
 xro_p outp resetn outn vdd sg13_lv_pmos w=2u l=0.13u
 
 .save v(outp) v(outn) v(vcmo) v(vdd) v(xota.cmc)

@@ -1,0 +1,52 @@
+Amplifier current sources in triode
+===================================
+
+Symptom
+  The first-cut ota_fc had every current source in triode at every corner. The sinks sat at 86, 127 and 176 mV against a Vdsat of 115, 160 and 208 mV (ss_cold, tt, ff_hot), and the open-loop gain was about 38 dB.
+
+Cause
+  Two, one behind the other:
+
+  - The cascode gates came from quarter-width diodes. In weak inversion a quarter-width diode adds only n Ut ln 4, about 40 mV, where the sources needed their Vdsat plus a margin, 0.16 to 0.27 V.
+  - With the sources in saturation the folded cascode still reached only about 54 dB at tt. The sg13_lv NMOS has an Early voltage near 2 V even at L = 2 um (4 V at L = 8 um), so the NMOS side of the output (cascode gm ro of 20 to 30 times a sink ro of about 30 kOhm) stays near 1 MOhm while the PMOS side is about 30 MOhm.
+
+Fix
+  - The PMOS cascode gate comes from a diode of the cascode's length and current density standing on a resistor, so the load drains sit at I x R below VDD.
+  - Each NMOS cascode gate is driven by a PMOS common-source boost amplifier (gain about 24) that holds the folding node at I x R, set by a replica of the boost device on a resistor. A 0.12 V level shift (the pair current through a 5.3 kOhm resistor) gives the boost PMOS drain-source room above the cascode gate, which it lacks at ff_hot without it. Gate capacitors of 0.5 pF keep the boost loops at 12 to 17 MHz and the cascode gates still at higher frequencies. Without them the converter stage's hold loop peaked near 200 MHz.
+  - The bias current from bias_gen rises 2.4 times from ss_cold to ff_hot, more than the saturation voltages do (1.7 times), so part of each I x R resistor is rhigh, whose negative temperature coefficient and corner flatten I x R to match.
+
+  Measured with ``benches/char/ota_op.sp`` at VCMO (margins are Vds less the model's Vdsat):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - gain (dB)
+       - sinks (mV)
+       - loads (mV)
+       - boost PMOS (mV)
+       - tail current (uA)
+       - pair gm (mS)
+     * - ss_cold
+       - 76.8
+       - 65
+       - 69
+       - 77
+       - 31.5
+       - 0.45
+     * - tt
+       - 75.1
+       - 79
+       - 88
+       - 94
+       - 52.3
+       - 0.54
+     * - ff_hot
+       - 73.6
+       - 84
+       - 85
+       - 97
+       - 79.0
+       - 0.63
+
+  At ss_cold the gain is still 72 dB with the outputs at 0.30 and 0.78 V. The cell has 30 transistors against 28 before: the boost adds six and the old cascode diodes went.
