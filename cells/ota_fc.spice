@@ -35,9 +35,9 @@ xmbn gate_fn sense_n boost_src boost_src sg13_lv_pmos w=8u l=1u ng=2  $ quarter 
 xmbp gate_fp sense_p boost_src boost_src sg13_lv_pmos w=8u l=1u ng=2
 xmln gate_fn vbn VSS VSS sg13_lv_nmos w=4.5u l=2u  $ quarter unit at its higher drain voltage
 xmlp gate_fp vbn VSS VSS sg13_lv_nmos w=4.5u l=2u
-* The gate capacitors set the boost loops' unity gain at 12 to 17 MHz and hold the cascode gates above
-* it. Without them the cascode gate floats on its Cgs and the folding node pole falls near 50 MHz.
-* The bypass capacitors carry the pair current past xrsn, so the sensing node adds no pole.
+* The gate capacitors set the boost loops' unity gain at 12 to 17 MHz and hold the cascode gates still
+* above it. Without them the boost loop peaks near 200 MHz, where the converter stage's hold loop
+* crosses. The bypass capacitors carry the pair current past xrsn, so the sensing node adds no pole.
 xcgn gate_fn VSS cap_cmim w=18.3u l=18.3u  $ 0.5 pF
 xcgp gate_fp VSS cap_cmim w=18.3u l=18.3u
 xcbn sense_n fn cap_cmim w=18.3u l=18.3u  $ 0.5 pF

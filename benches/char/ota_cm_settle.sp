@@ -1,4 +1,5 @@
 ota_cm_settle: output common mode of ota_fc from power-up, in a switched-capacitor loop
+* signoff supplies the models, temperature, vdd and cells, as for every bench
 .param frames=30
 .param tslot=244.140625n tframe={4*tslot} gap=5n edge=1n
 .param step=0.1  $ input step per side in the amplifying slots

@@ -1,4 +1,5 @@
 ota_op: ota_fc operating point, saturation margins and open-loop gain, fed by bias_gen
+* signoff supplies the models, temperature, vdd and cells, as for every bench
 .param vod=0  $ differential output held by the DC servo
 .param signal=0.17 swing=0.24  $ largest stage output per side, and the range at 1.08 V (0.30 to 0.78 V)
 .param cload=1.1p

@@ -12,7 +12,7 @@ Cause
 
 Fix
   - The PMOS cascode gate comes from a diode of the cascode's length and current density standing on a resistor, so the load drains sit at I x R below VDD.
-  - Each NMOS cascode gate is driven by a PMOS common-source boost amplifier (gain about 24) that holds the folding node at I x R, set by a replica of the boost device on a resistor. A 0.12 V level shift (the pair current through a 5.3 kOhm resistor) gives the boost PMOS drain-source room above the cascode gate, which it lacks at ff_hot without it. Gate capacitors of 0.5 pF keep the boost loops at 12 to 17 MHz and the cascode gates still at higher frequencies. Without them the converter stage's hold loop peaked near 200 MHz.
+  - Each NMOS cascode gate is driven by a PMOS common-source boost amplifier (gain about 24) that holds the folding node at I x R, set by a replica of the boost device on a resistor. A 0.12 V level shift (the pair current through a 5.3 kOhm resistor) gives the boost PMOS drain-source room above the cascode gate, which it lacks at ff_hot without it. Gate capacitors of 0.5 pF set the boost loops' unity gain at 12 to 17 MHz and hold the cascode gates still above it. Without them the converter stage's hold loop crossed at 217 MHz with no phase margin, and with 0.25 pF it kept only 62 deg in an open-loop estimate.
   - The bias current from bias_gen rises 2.4 times from ss_cold to ff_hot, more than the saturation voltages do (1.7 times), so part of each I x R resistor is rhigh, whose negative temperature coefficient and corner flatten I x R to match.
 
   Measured with ``benches/char/ota_op.sp`` at VCMO (margins are Vds less the model's Vdsat):
@@ -49,4 +49,4 @@ Fix
        - 79.0
        - 0.63
 
-  At ss_cold the gain is still 72 dB with the outputs at 0.30 and 0.78 V. The cell has 30 transistors against 28 before: the boost adds six and the old cascode diodes went.
+  With each output 0.17 V from VCMO, the largest stage output, the gain is 75.6, 73.4 and 71.2 dB. At ss_cold it is 72.2 dB with the outputs at 0.30 and 0.78 V. The cell has 30 transistors against 28 before: the boost adds six, and the cascode diodes of the first cut and two CMFB switches went.
