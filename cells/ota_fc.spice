@@ -23,7 +23,7 @@ xrp pfold_mid pfold_ref VSS rppd w=1u l=18.0u b=1  $ 9.7 kOhm, 0.25 V at tt in a
 * NMOS CASCODE GAIN BOOST
 * The NMOS Early voltage, about 2 V even at L = 2 um, caps a plain folded cascode near 55 dB. Each NMOS
 * cascode gate is therefore driven by a PMOS common-source amplifier (gain 24) that holds its sensing
-* node at Ib x Rb. The pair current through xrsn and xrsnh lifts that node 0.12 V above the folding
+* node at Ib x Rb. The pair current through xrsn lifts that node 0.14 V above the folding
 * node, without which the boost PMOS would have no drain-source room above the cascode gate at
 * ff_hot. xmbr is a replica of xmbn at twice its current, and every boost PMOS sits in its own well
 * so that no body effect offsets it.
@@ -47,10 +47,8 @@ xcbp sense_p fp cap_cmim w=18.3u l=18.3u
 xmt tail IB VDD VDD sg13_lv_pmos w=120u l=2u ng=24  $ four units
 xm1 sense_n INP tail VDD sg13_lv_pmos w=80u l=0.5u ng=16  $ near weak inversion, gm 0.45 mS at ss_cold
 xm2 sense_p INN tail VDD sg13_lv_pmos w=80u l=0.5u ng=16
-xrsnh sense_n fn_mid VSS rhigh w=1u l=1.2u  $ 1.85 kOhm
-xrsn fn_mid fn VSS rppd w=1u l=13.1u  $ 3.44 kOhm
-xrsph sense_p fp_mid VSS rhigh w=1u l=1.2u
-xrsp fp_mid fp VSS rppd w=1u l=13.1u
+xrsn sense_n fn VSS rppd w=1u l=20.2u  $ 5.3 kOhm, 0.14 V at tt
+xrsp sense_p fp VSS rppd w=1u l=20.2u
 
 * FOLDING SINKS
 * The CMFB sets the whole sink current, four units: two from the pair and two for the output branch.
