@@ -178,7 +178,7 @@ while index < 10
   end
   let z11 = {$input_plot}.in_diff
   let z21 = {$input_plot}.out_diff
-  * the amplifier's own gain, output over input at 10 Hz, where the test current meets no other path
+  * the amplifier's own gain, its output over its input at 10 Hz, the lowest analysed frequency
   let own_gain = mag(z21/z11)
   let ota_gain[index] = db(own_gain[0])
   let loop = z12*(z12 - z21)/(z11*z22 - z12*z12)

@@ -52,7 +52,7 @@ xrsp sense_p fp VSS rppd w=1u l=20.2u
 
 * FOLDING SINKS
 * The CMFB sets the whole sink current, four units: two from the pair and two for the output branch.
-xm3 fn cmc VSS VSS sg13_lv_nmos w=80u l=2u ng=16  $ Vdsat 0.10 to 0.17 V, 65 to 85 mV under the folding node
+xm3 fn cmc VSS VSS sg13_lv_nmos w=80u l=2u ng=16  $ Vdsat 0.10 to 0.17 V, 70 to 80 mV under the folding node
 xm4 fp cmc VSS VSS sg13_lv_nmos w=80u l=2u ng=16
 
 * CASCODES AND LOADS
@@ -65,7 +65,7 @@ xm10 sq IB VDD VDD sg13_lv_pmos w=60u l=2u ng=12
 
 * SWITCHED-CAPACITOR CMFB
 * Cc senses the output common mode on cmc. Cs, recharged to VCMO - vbn on PH1, sets its mean on PH2.
-* Cs equal to Cc removes about half of a common-mode error each frame. Both Cs share their right plate,
+* Cs equal to Cc removes about 60% of a common-mode error each frame. Both Cs share their right plate,
 * because it sees vbn and cmc on both sides alike.
 xccp cmc OUTP cap_cmim w=8.2u l=8.2u  $ 100 fF
 xccn cmc OUTN cap_cmim w=8.2u l=8.2u
