@@ -23,7 +23,7 @@ xrp pfold_mid pfold_ref VSS rppd w=1u l=18.0u b=1  $ 9.7 kOhm, 0.25 V at tt in a
 * NMOS CASCODE GAIN BOOST
 * The NMOS Early voltage, about 2 V even at L = 2 um, caps a plain folded cascode near 55 dB. Each NMOS
 * cascode gate is therefore driven by a PMOS common-source amplifier (gain 24) that holds its sensing
-* node at Ib x Rb. The pair current through xrsn and xrsnh lifts that node 0.12 V above the folding
+* node at Ib x Rb. The pair current through xrsn lifts that node 0.14 V above the folding
 * node, without which the boost PMOS would have no drain-source room above the cascode gate at
 * ff_hot. xmbr is a replica of xmbn at twice its current, and every boost PMOS sits in its own well
 * so that no body effect offsets it.
@@ -35,9 +35,9 @@ xmbn gate_fn sense_n boost_src boost_src sg13_lv_pmos w=8u l=1u ng=2  $ quarter 
 xmbp gate_fp sense_p boost_src boost_src sg13_lv_pmos w=8u l=1u ng=2
 xmln gate_fn vbn VSS VSS sg13_lv_nmos w=4.5u l=2u  $ quarter unit at its higher drain voltage
 xmlp gate_fp vbn VSS VSS sg13_lv_nmos w=4.5u l=2u
-* The gate capacitors set the boost loops' unity gain at 12 to 17 MHz and hold the cascode gates above
-* it. Without them the cascode gate floats on its Cgs and the folding node pole falls near 50 MHz.
-* The bypass capacitors carry the pair current past xrsn, so the sensing node adds no pole.
+* The gate capacitors set the boost loops' unity gain at 12 to 17 MHz and hold the cascode gates still
+* above it. Without them the boost loop peaks near 200 MHz, where the converter stage's hold loop
+* crosses. The bypass capacitors carry the pair current past xrsn, so the sensing node adds no pole.
 xcgn gate_fn VSS cap_cmim w=18.3u l=18.3u  $ 0.5 pF
 xcgp gate_fp VSS cap_cmim w=18.3u l=18.3u
 xcbn sense_n fn cap_cmim w=18.3u l=18.3u  $ 0.5 pF
@@ -47,14 +47,12 @@ xcbp sense_p fp cap_cmim w=18.3u l=18.3u
 xmt tail IB VDD VDD sg13_lv_pmos w=120u l=2u ng=24  $ four units
 xm1 sense_n INP tail VDD sg13_lv_pmos w=80u l=0.5u ng=16  $ near weak inversion, gm 0.45 mS at ss_cold
 xm2 sense_p INN tail VDD sg13_lv_pmos w=80u l=0.5u ng=16
-xrsnh sense_n fn_mid VSS rhigh w=1u l=1.2u  $ 1.85 kOhm
-xrsn fn_mid fn VSS rppd w=1u l=13.1u  $ 3.44 kOhm
-xrsph sense_p fp_mid VSS rhigh w=1u l=1.2u
-xrsp fp_mid fp VSS rppd w=1u l=13.1u
+xrsn sense_n fn VSS rppd w=1u l=20.2u  $ 5.3 kOhm, 0.14 V at tt
+xrsp sense_p fp VSS rppd w=1u l=20.2u
 
 * FOLDING SINKS
 * The CMFB sets the whole sink current, four units: two from the pair and two for the output branch.
-xm3 fn cmc VSS VSS sg13_lv_nmos w=80u l=2u ng=16  $ Vdsat 0.10 to 0.17 V, 65 to 85 mV under the folding node
+xm3 fn cmc VSS VSS sg13_lv_nmos w=80u l=2u ng=16  $ Vdsat 0.10 to 0.17 V, 70 to 80 mV under the folding node
 xm4 fp cmc VSS VSS sg13_lv_nmos w=80u l=2u ng=16
 
 * CASCODES AND LOADS
@@ -67,26 +65,28 @@ xm10 sq IB VDD VDD sg13_lv_pmos w=60u l=2u ng=12
 
 * SWITCHED-CAPACITOR CMFB
 * Cc senses the output common mode on cmc. Cs, recharged to VCMO - vbn on PH1, sets its mean on PH2.
-* Cs equal to Cc removes about half of a common-mode error each frame. Both Cs share their right plate,
+* Cs equal to Cc removes about 60% of a common-mode error each frame. Both Cs share their right plate,
 * because it sees vbn and cmc on both sides alike.
 xccp cmc OUTP cap_cmim w=8.2u l=8.2u  $ 100 fF
 xccn cmc OUTN cap_cmim w=8.2u l=8.2u
 xcsp csp_l cs_r cap_cmim w=8.2u l=8.2u  $ 100 fF
 xcsn csn_l cs_r cap_cmim w=8.2u l=8.2u
 * On-resistance at ss_cold (1.08 V, -40 C, body at VSS or VDD) and time constant with Cs:
-*   VCMO side, NMOS at 0.54 V: 15 kOhm, 1.5 ns
+*   VCMO side, NMOS at 0.54 V: 33 kOhm, 3.3 ns
 *   output side, 0.30 to 0.78 V: NMOS half below 0.6 V, PMOS half above, at most 19 kOhm (0.6 V), 1.9 ns
-*   vbn and cmc side, 0.34 V: 3.6 kOhm, 0.7 ns with both Cs
+*   vbn and cmc side, NMOS at 0.34 V: 6.5 kOhm, 1.3 ns with both Cs
+* The VCMO and cmc sides are kept small because their channel charge shifts the output common mode
+* (5 mV at tt, 12 mV at ff_hot).
 * The PMOS half of each output switch is driven by PH1, so it also conducts in the non-overlap gaps.
 * That is harmless because the VCMO and cmc sides are open then, and it breaks before xs1 makes.
-xs1 csp_l PH1 VCMO VSS sg13_lv_nmos w=1u l=0.5u
+xs1 csp_l PH1 VCMO VSS sg13_lv_nmos w=0.5u l=0.5u
 xs3 csp_l PH2 OUTP VSS sg13_lv_nmos w=1u l=0.5u
 xs3p csp_l PH1 OUTP VDD sg13_lv_pmos w=2u l=0.13u
-xs5 csn_l PH1 VCMO VSS sg13_lv_nmos w=1u l=0.5u
+xs5 csn_l PH1 VCMO VSS sg13_lv_nmos w=0.5u l=0.5u
 xs7 csn_l PH2 OUTN VSS sg13_lv_nmos w=1u l=0.5u
 xs7p csn_l PH1 OUTN VDD sg13_lv_pmos w=2u l=0.13u
-xs2 cs_r PH1 vbn VSS sg13_lv_nmos w=1u l=0.5u
-xs4 cs_r PH2 cmc VSS sg13_lv_nmos w=1u l=0.5u
+xs2 cs_r PH1 vbn VSS sg13_lv_nmos w=0.5u l=0.3u
+xs4 cs_r PH2 cmc VSS sg13_lv_nmos w=0.5u l=0.3u
 
 * OPERATING POINT GUESSES
 * Levels at tt. From zero volts the high-gain boost and CMFB loops defeat gmin and source stepping,

@@ -1,4 +1,5 @@
 ota_cm_settle: output common mode of ota_fc from power-up, in a switched-capacitor loop
+* signoff supplies the models, temperature, vdd and cells, as for every bench
 .param frames=30
 .param tslot=244.140625n tframe={4*tslot} gap=5n edge=1n
 .param step=0.1  $ input step per side in the amplifying slots
@@ -41,7 +42,7 @@ cw_inn inn 0 20f
 * summing nodes to VCMI, outputs shorted to each other so the CMFB alone sets their level
 xrs_inp inp reset vcmi 0 sg13_lv_nmos w=2u l=0.13u
 xrs_inn inn reset vcmi 0 sg13_lv_nmos w=2u l=0.13u
-xro_n outp reset outn 0 sg13_lv_nmos w=1u l=0.13u
+xro_n outp reset outn 0 sg13_lv_nmos w=1u l=0.5u  $ L = 0.5 um, so the short conducts at mid-rail at ss_cold
 xro_p outp resetn outn vdd sg13_lv_pmos w=2u l=0.13u
 
 .save v(outp) v(outn) v(vcmo) v(vdd) v(xota.cmc)
