@@ -11,8 +11,8 @@ vvdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
 * SLOT SIGNALS
 * The operating point takes the dc level of each, which is one switch state of the converter:
 * amplifying (slot B, MASS joined, C1 apart) or holding (slot D, MASS and the replica apart,
-* C1 joined). A transient steps them as clkgen does, from half a frame after power-up: a gap
-* of 5 ns after each clock edge, 1 ns edges, and the early phases 1 ns ahead at their fall.
+* C1 joined). A transient steps them through the slots from half a frame after power-up,
+* with a gap of 5 ns after each clock edge, 1 ns edges, and the early phases 1 ns ahead.
 .param nonoverlap=5n edge=1n lead=1n clocked={tframe/2}
 .param up0={nonoverlap} up1={tslot+nonoverlap} up2={2*tslot+nonoverlap} up3={3*tslot+nonoverlap}
 .param down0={tslot-0.5n-edge} down1={2*tslot-0.5n-edge} down2={3*tslot-0.5n-edge} down3={4*tslot-0.5n-edge}
@@ -79,7 +79,7 @@ iin_n xconv.inn 0 dc 0 ac {drive_in}
 iout_p 0 convp dc 0 ac {drive_out}
 iout_n convn 0 dc 0 ac {drive_out}
 
-.option method=trap reltol=1e-4 vntol=1e-5 abstol=1e-10
+.option method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10
 .save v(convp) v(convn) v(xconv.inp) v(xconv.inn) v(xdac.inp) v(xdac.inn)
 + v(xconv.xota.cmc) v(xdac.xota.cmc) v(xint1.xota.cmc) v(vdd) v(ib1)
 

@@ -16,7 +16,7 @@ xcfn inp OUTN cap_cmim w=25.7u l=25.7u
 * RESET
 * The outputs are shorted to each other, not tied to VCMO, so the CMFB sets their level and nothing fights it.
 * The input switches open on the early edge, so the output switch injects nothing that stays.
-xrs_inn inn RESETE VCMI VSS sg13_lv_nmos w=2u l=0.13u
+xrs_inn inn RESETE VCMI VSS sg13_lv_nmos w=2u l=0.13u  $ 1.2 kOhm at VCMI, ss_cold, 5 ns with MASS joined
 xrs_inp inp RESETE VCMI VSS sg13_lv_nmos w=2u l=0.13u
 * Both outputs sit at VCMO, mid-rail, where a minimum-length gate does not conduct at ss_cold.
 * The gate pair below is 2.4 kOhm there (3.7 kOhm at worst, 0.64 V), 1.5 ns on the outputs.
