@@ -35,3 +35,10 @@ cpad_clk clk 0 10p
 * After it the step is capped at 30 ns between the edges.
 vmark mark 0 pulse(0 1 0 2n 2n 2n 8n 38)
 rmark mark 0 1k
+* Breakpoints every 0.25 ns through the first 2 ns of each rising clock edge. With longer steps
+* there the slot counter's flip-flops took each other's new outputs at ff_hot, a race that a
+* 2 ns step cap does not show.
+vmark_edge1 mark_edge1 0 pulse(0 1 {tslot/2} 0.25n 0.25n 0.25n {tslot})
+rmark_edge1 mark_edge1 0 1k
+vmark_edge2 mark_edge2 0 pulse(0 1 {tslot/2+1n} 0.25n 0.25n 0.25n {tslot})
+rmark_edge2 mark_edge2 0 1k

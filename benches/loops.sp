@@ -54,7 +54,16 @@ lsum_1p vcmi sum1p 1e12
 lsum_1n vcmi sum1n 1e12
 lsum_2p vcmi sum2p 1e12
 lsum_2n vcmi sum2n 1e12
-* int2's CMFB node starts like the others in the fixture
+* CMFB OPERATING POINT
+* A CMFB control node only holds charge, so nothing sets it at DC. Each is fed through the
+* inductance cmfb_hold from the level its switched capacitors settle to: output common mode
+* less VCMO plus vbn. The source reads the circuit, so it sets the operating point only.
+bcm_conv cm_conv 0 v=0.5*(v(convp)+v(convn))-v(vcmo)+v(xconv.xota.vbn)
+lcm_conv cm_conv xconv.xota.cmc {cmfb_hold}
+bcm_dac cm_dac 0 v=0.5*(v(dacp)+v(dacn))-v(vcmo)+v(xdac.xota.vbn)
+lcm_dac cm_dac xdac.xota.cmc {cmfb_hold}
+bcm_int1 cm_int1 0 v=0.5*(v(int1p)+v(int1n))-v(vcmo)+v(xint1.xota.vbn)
+lcm_int1 cm_int1 xint1.xota.cmc {cmfb_hold}
 bcm_int2 cm_int2 0 v=0.5*(v(int2p)+v(int2n))-v(vcmo)+v(xint2.xota.vbn)
 lcm_int2 cm_int2 xint2.xota.cmc {cmfb_hold}
 
