@@ -155,7 +155,10 @@ foreach hold 0 1
   let cm_error = 0.5*(v(convp) + v(convn)) - $cm_tran
   let diff_error = v(convp) - v(convn) - $diff_tran
   echo stage_ac: state $hold, output off the transient by $&cm_error V common, $&diff_error V differential
-  if abs(cm_error) > 0.01 or abs(diff_error) > 0.01 or bias_v < 0.2
+  * The DC solution puts the output common mode up to 19 mV from the transient's at -40 C,
+  * where the CMFB node's held level and its switched capacitors disagree by a few millivolts.
+  * A wrong operating point shows as tenths of a volt, so 30 mV still catches it.
+  if abs(cm_error) > 0.03 or abs(diff_error) > 0.01 or bias_v < 0.2
     echo stage_ac: operating point off in state $hold
     let pm_worst = -1000
   end

@@ -22,10 +22,12 @@ vfbsign fbsign 0 0
 vfbsignn fbsignn vdd 0
 
 * At tt, reltol 1e-3 reads the same settling time as 1e-4 within 0.02 ns and the same supply
-* shift within 0.4 uV, at two thirds of the CPU time; 2e-3 moved the shift by 7 uV.
+* shift within 0.4 uV, at two thirds of the CPU time; 2e-3 moved the shift by 7 uV. Gear
+* integration ran through a slot edge at tt, 85 C, where trapezoidal stopped on a time step
+* too small, and reads the same settling time within 0.2 ns.
 * Plates that no switch holds at the start have no DC level, so 1 TOhm from every node to
 * ground gives them one. It moves no node by more than a microvolt over the run.
-.option method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12
+.option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12
 .save v(convp) v(convn) v(pb)
 
 .control
