@@ -1,11 +1,21 @@
-Whole-circuit frame cost far over the plan
-==========================================
+Whole-circuit frame cost over its budget
+========================================
 
 Symptom
-  The plan allows 2 s of CPU a frame. A first-cut whole-circuit frame costs about 17 s at tt and about 50 s at ss_cold.
+  A whole-circuit frame must cost at most 6 s of CPU on one idle core at every corner, so that the 348-frame conversion run takes 35 minutes. The first cut cost 43.5 s a frame at tt on an idle core here: 59,556 Newton iterations and 14,470 accepted time points over 10.5 frames, 6.7 ms an iteration. That run is the ``conv_p16`` deck of commit 44a0a3e as signoff wrote it, with its run cut to 10.5 us.
 
 Cause
-  The kit's PSP transistor model costs 12 to 16 us per device evaluation in ngspice on this machine (measured on chains of 10 and 40 inverters: 20 devices at 0.25 ms per Newton iteration, 80 devices at 1 ms). The core holds about 620 MOS devices, including about 100 in the slot generator and 64 in the kit buffers, the multiplexer and the inverters that carry the logic in, so an iteration costs about 9 ms. A frame takes 1,500 to 2,500 iterations, because every slot edge sets off a cascade of logic and switch events. The KLU solver made no difference, which confirms that device evaluation, not the matrix, dominates.
+  Every PSP transistor is evaluated at every Newton iteration, switching or not, so the cost of a frame is the iterations of a frame times the transistor count. Three things set the iterations:
+
+  - Any XSPICE device lowers trtol to 1 for the whole circuit.
+  - The 2 ns step cap set most time points between the clock edges.
+  - Each clock edge, rising or falling, costs about 40 time points and five iterations a point. A histogram of the time points of three frames (the same deck with a 10 ns cap) put 49 points in the 10 ns after each rising clock edge and 39 after each falling edge, against about 20 in the rest of a slot. ``clkgen`` alone, on its own bench, needs 2,387 iterations a frame, as many as the whole circuit, while the rest of the circuit with ideal slot phases needs 1,356 (the ``sign`` deck at tt with ``clkgen`` replaced by pulse sources, int1's steps within 0.04 mV of the real run).
 
 Fix
-  Not fixed. The slot generator lost its hand-written flip-flops, its second and third delay taps and its counter clock buffer (section "Slot counter stepped wrongly"), and relaxed tolerances were tried, but the cost per frame stays near 17 s. A 348-frame conversion run costs about 100 CPU minutes at tt and about 5 hours at ss_cold, so the whole-circuit benches are capped in CI (signoff/budget-ci.toml) and their rows stand in signoff/pending. The next cuts are the trim and sense logic (shared decoders instead of one gate tree per plate) and the four OTA bias branches, which could share one set of cascode biases from bias_gen.
+  Three attempts so far, each timed on ten frames from power-up:
+
+  1. Simulator settings: ``set xtrtol=7`` restores trtol (36,910 iterations, 1.6 times fewer), KLU (3% fewer at tt, 1.5 times less CPU at ss_cold), and a 10 ns step cap (26,227 iterations, 190 s: 18 s a frame). A 30 ns cap with breakpoints every 2 ns through the power-up ramp saves another 8% and leaves int1's steps within 0.01 mV in the ``sign`` deck. KLU with steps over 2 ns on the power-up ramp stopped on a time step too small at ss_cold, hence the breakpoints. trtol 20 moved int1's steps by up to 1 mV, and trtol 50 and reltol 3e-3 stopped on a time step too small, so neither is used.
+  2. Circuit mends and transistor cuts: ``sc_int`` split into a core and its input branches (no fixed-sign network in int2, no enable devices in int1), the dead VREF1 NMOS of ``sense_drive`` removed, 626 transistors in all. ``frames10`` then read 24.9, 23.1 and 24.5 s a frame at tt, ss_cold and ff_hot with 2,476, 2,267 and 2,374 iterations a frame, on a machine loaded with six other runs, which inflates CPU time per iteration about 1.7 times over an idle core.
+  3. A ``clkgen`` with fewer transistors and fewer events a clock edge, since its own edges set most of the iterations.
+
+  The budget is not met yet. The conversion, calibration and offset rows stay in ``signoff/pending`` with the figures of full runs made outside CI.
