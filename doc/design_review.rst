@@ -102,3 +102,83 @@ The first cut was read as netlists and its whole-circuit runs were timed. The pl
      - 0.1 V of overdrive on a 0.5 um transmission gate at 0.54 V is not there once the body effect is counted.
      - Mid-rail switches are sized from their on-resistance at ss_cold with body effect, and each is listed with its resistance and time constant beside the device.
      - ``stage_step`` at ss_cold; ``doc/failures/mid_rail_switches.rst``.
+
+Netlist review of the first cut
+-------------------------------
+
+These faults were in the circuit rather than in the plan. Each was fixed at its cause, and the figure that shows it is printed by a bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Block
+     - Failing case
+     - Fix
+     - Covered by
+   * - readout_core
+     - The kit buffers were written as ``xbt4 trim4 TRIM4 ...``; SPICE names are case-insensitive, so each buffer drove its own input and the analog blocks saw the bridges' ideal ramps.
+     - Every buffered net carries the suffix ``_b``.
+     - ``sign`` and the whole-circuit benches run through the buffers; ``cosim`` checks the bridge order through the kit buffers.
+   * - ota_fc
+     - Every current source in triode (about 38 dB of open-loop gain), because a quarter-width diode in weak inversion adds only about 40 mV.
+     - Replica-biased PMOS cascodes, gain-boosted NMOS cascodes, I x R headroom that tracks Vdsat over the corners (``doc/failures/ota_sources_triode.rst``).
+     - ``stage_gain`` (``stage_ac.gain_db``, at least 60 dB) and ``int1_gain`` (``loops.int1_gain_db``, at least 70 dB), project rows at every corner.
+   * - charge_amp, sc_int
+     - Output reset shorts of 0.13 um at mid-rail are about 120 kOhm at ss_cold, so the reset leaves 6.6 times the input offset at the output; this was the supply-rejection failure.
+     - 4u/8u shorts at L = 0.5 um (``doc/failures/mid_rail_switches.rst``).
+     - ``stage_psr`` prints the reset residual (``residual_mv``) beside the shift; ``supply_rejection`` row.
+   * - ota_fc
+     - CMFB switches of 0.5u/0.13u were 0.86 MOhm at VCMO at ss_cold and open on the high output, so the CMFB regulated one output.
+     - Long-channel NMOS on the VCMO side, NMOS and PMOS pair on the output side (``doc/failures/cmfb_switches.rst``).
+     - ``benches/char/ota_cm_settle.sp`` (common mode from power-up with no auxiliary source); ``cm_pm`` row.
+   * - cal_pair
+     - Its switch leaked 3.8 nA from MASS at ff_hot, 85 C, with the plate parked at VSS.
+     - The common plate parks at VCMI; the switch is 4u/0.3u.
+     - ``stage_settling`` at ff_hot, 85 C.
+   * - sc_int
+     - Sampling switches of 0.13 um were 66 to 120 kOhm at 0.5 V at ss_cold.
+     - L = 0.5 um, about 12 to 17 kOhm.
+     - ``sign`` at ss_cold; the conversion benches.
+   * - bias_gen
+     - A 23.7 uA tail at ss_cold instead of 40 (gm 0.27 mS against 0.35 mS).
+     - Five output units, cascode drains at 0.25 V (``doc/failures/bias_low_ss_cold.rst``).
+     - ``startup`` prints every bias current at each corner.
+   * - stage benches
+     - Behavioural sources held each CMFB node, and the operating-point check passed a 150 mV common-mode error.
+     - Transient benches start from power-up with nothing attached; ``stage_ac`` holds each node through 1 TH at a level read from its own transient, and refuses an operating point more than 30 mV off it.
+     - ``stage_ac``, ``stage_step``, ``stage_psr``.
+   * - meas/step.py
+     - The final value was read at the slot's falling edge, after the end-of-slot switching had moved the output.
+     - It reads 2 ns before the edge.
+     - ``tests/test_post.py``: a record with an end-of-slot kick that the old reading fails.
+   * - loop sign
+     - The sign of the loop (R2) had no check that finished.
+     - A short forced-logic bench, ``sign``.
+     - ``loop_sign_chop_low`` and ``loop_sign_chop_high``, project rows at every corner.
+   * - sense_drive
+     - The NMOS half of each VREF1 switch carried nothing at ss_cold.
+     - Removed; the PMOS alone is 3 kOhm on the stator.
+     - ``sign`` and the conversion benches.
+   * - clkgen
+     - At ff_hot the slot counter's flip-flops took each other's new outputs when the simulator stepped across a clock edge in one step, and the slot sequence skipped (seen in ``sign``, FRAME edges 732 ns apart).
+     - The bench fixture puts breakpoints every 0.25 ns through the first 2 ns of each rising clock edge; with them, or with a 2 ns step cap, the sequence is right at ff_hot.
+     - ``frame_edges`` in ``meas/frames.py`` refuses any record whose FRAME edges are not one frame apart.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - The phase-margin bench loaded the converter with the sensor, pads and C1 together, a state that never occurs. While holding, C1 is joined and MASS is apart (beta 0.67, CL about 0.73 pF), and the loop is about 4.5 times faster.
+     - ``stage_ac`` measures both real switch states, amplifying (MASS joined, C1 apart) and holding (MASS and the replica apart, C1 joined), and reports the lower phase margin.
+     - ``stage_pm``; ``stage_ac`` prints ``pm_amp_deg`` and ``pm_hold_deg``.
