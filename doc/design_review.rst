@@ -161,7 +161,7 @@ These faults were in the circuit rather than in the plan. Each was fixed at its 
      - Removed; the PMOS alone is 3 kOhm on the stator.
      - ``sign`` and the conversion benches.
    * - clkgen
-     - At ff_hot the slot counter's flip-flops took each other's new outputs when the simulator stepped across a clock edge in one step, and the slot sequence skipped (seen in ``sign``, FRAME edges 732 ns apart).
+     - At ff_hot, with the step control of the whole-circuit benches (30 ns cap, no breakpoint near a clock edge), the slot counter's flip-flops took each other's new outputs and the slot sequence skipped (seen in ``sign``, FRAME edges 732 ns apart).
      - The bench fixture puts breakpoints every 0.25 ns through the first 2 ns of each rising clock edge; with them, or with a 2 ns step cap, the sequence is right at ff_hot.
      - ``frame_edges`` in ``meas/frames.py`` refuses any record whose FRAME edges are not one frame apart.
 
