@@ -76,7 +76,7 @@ xcsn csn_l cs_r cap_cmim w=8.2u l=8.2u
 *   output side, 0.30 to 0.78 V: NMOS half below 0.6 V, PMOS half above, at most 19 kOhm (0.6 V), 1.9 ns
 *   vbn and cmc side, NMOS at 0.34 V: 6.5 kOhm, 1.3 ns with both Cs
 * The VCMO and cmc sides are kept small because their channel charge shifts the output common mode
-* (5 mV at tt, 12 mV at ff_hot).
+* (5 mV at tt, 11 mV at ff_hot).
 * The PMOS half of each output switch is driven by PH1, so it also conducts in the non-overlap gaps.
 * That is harmless because the VCMO and cmc sides are open then, and it breaks before xs1 makes.
 xs1 csp_l PH1 VCMO VSS sg13_lv_nmos w=0.5u l=0.5u
