@@ -20,11 +20,11 @@ cosim: build/cosim/cal_ctrl.so
 
 # conversion at +16 g: density, prediction, error, power, trim code, swings, CPU per frame
 sim: check-corner cosim
-	signoff sim $(CONFIG) conv_p16 --corner $(CORNER) --out build/signoff/sim-$(CORNER)
+	signoff sim $(CONFIG) conv_p16 -D budget=signoff/budget-full.toml --corner $(CORNER) --out build/signoff/sim-$(CORNER)
 
 # calibration at +16 g on the two mismatch samples of draw SEED: trim code, offset before and after trim
 cal: check-corner check-seed cosim
-	signoff sim $(CONFIG) cal --corner $(CORNER) --samples 2 --seed $(SEED) --out build/signoff/cal-$(CORNER)-$(SEED)
+	signoff sim $(CONFIG) cal -D budget=signoff/budget-full.toml --corner $(CORNER) --samples 2 --seed $(SEED) --out build/signoff/cal-$(CORNER)-$(SEED)
 
 # ten whole-circuit frames from power-up: CPU seconds and Newton iterations per frame
 frames: check-corner cosim

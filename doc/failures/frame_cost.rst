@@ -16,6 +16,6 @@ Fix
 
   1. Simulator settings: ``set xtrtol=7`` restores trtol (36,910 iterations, 1.6 times fewer), KLU (3% fewer at tt, 1.5 times less CPU at ss_cold), and a 10 ns step cap (26,227 iterations, 190 s: 18 s a frame). A 30 ns cap with breakpoints every 2 ns through the power-up ramp saves another 8% and leaves int1's steps within 0.01 mV in the ``sign`` deck. KLU with steps over 2 ns on the power-up ramp stopped on a time step too small at ss_cold, hence the breakpoints. trtol 20 moved int1's steps by up to 1 mV, and trtol 50 and reltol 3e-3 stopped on a time step too small, so neither is used.
   2. Circuit mends and transistor cuts: ``sc_int`` split into a core and its input branches (no fixed-sign network in int2, no enable devices in int1), the dead VREF1 NMOS of ``sense_drive`` removed, 626 transistors in all. ``frames10`` then read 24.9, 23.1 and 24.5 s a frame at tt, ss_cold and ff_hot with 2,476, 2,267 and 2,374 iterations a frame, on a machine loaded with six other runs, which inflates CPU time per iteration about 1.7 times over an idle core.
-  3. A ``clkgen`` with fewer transistors and fewer events a clock edge, since its own edges set most of the iterations.
+  3. A ``clkgen`` with dynamic flip-flops in place of the kit's three reset flip-flops: 128 transistors instead of 184. On the ``clkgen`` block bench at tt with a 5 ns cap it cost 3.7 to 3.9 s a frame against 5.3 to 5.9 s, but it took 4.7% more Newton iterations, and with no step cap it miscounted at ss_cold and ff_hot. It would remove about 9% of the whole circuit's transistors and none of its iterations, so it was not taken.
 
-  The budget is not met yet. The conversion, calibration and offset rows stay in ``signoff/pending`` with the figures of full runs made outside CI.
+  The budget is not met. The offset bench, the only whole-circuit bench with samples that finishes in CI, read 48 s a frame and 2,391 iterations a frame at tt in a CI rehearsal on a machine running 13 processes on 8 cores. The cut that is left is the number of events at each clock edge: with ideal slot phases the rest of the circuit needs half the iterations.

@@ -27,40 +27,46 @@ A ratiometric, charge-balanced capacitive readout for the accelerometer die of a
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Nothing here is signed off: the sign-off verdict is `SIGNOFF OPEN` while `signoff/pending` lists unmet rows.
+Every figure below is from the schematic; no block is drawn yet. Nothing here is signed off: the verdict is `SIGNOFF OPEN` while `signoff/pending` lists unmet rows.
 
 | figure | value | run |
 |---|---|---|
-| logic bench failures | 0 of 49,393 checks, 2,133 searches, worst residual 0.5 step | `signoff sim signoff/readout.toml logic_tb` |
-| bias start-up, worst of two ramps | 1.35 us (tt), 1.04 us (ss_cold), 1.80 us (ff_hot) against 20 us | `signoff sim signoff/readout.toml startup` at each corner |
-| first-order loop balance at +16 g, logic forced | int1 moved +0.216 V a frame with the bit low and -0.084 V with it high, so u/s = 0.066/0.150 = 0.44 against 0.448 | a 22 us ngspice run at tt of the committed cells with the logic levels forced, the stimulus of `benches/loop_forced.sp` except that it started from an operating point, released RST_N after 2 frames and had a 1 pF clock pin |
-| converter stage phase margin, 3 corners x 3 temperatures | 85.1 to 94.2 deg (row: at least 60) | `signoff run` in a fresh clone of f28879e |
-| converter stage settling to 0.1% | 106 to 163 ns at -40 and 27 C; 240 ns at 85 C (row: at most 200); two runs stopped | same run |
-| supply rejection, 8 samples at each corner | -1085 to +324 uV (row: within 200 uV) | same run |
-| int1 and int2 loop phase margin | 96.7 to 100.3 deg and 93.7 to 142.1 deg | same run |
-| worst CMFB loop phase margin | 82.0 deg at tt and ff_hot, 24.9 deg at ss_cold (row: at least 60) | same run |
-| bias start-up in the same run | 1.03 to 1.80 us | same run |
-| conversion, calibration, offset rows | no figure: the runs are capped in CI and no full run has finished | see `signoff/pending` |
+| converter stage phase margin, lower of the amplifying and holding states, 3 corners x 3 temperatures | 77.8 to 82.2 deg (row: at least 60) | stage_ac, run in a fresh clone of 1ba5233 (`bash .ci/run`, figures read before its stage_psr, loops, startup, sign, frames10 and cosim runs had finished) |
+| charge amplifier open-loop gain, same 9 runs | 70.8 to 77.5 dB (project row: at least 60) | same |
+| converter stage settling to 0.1% at +16 g | 64 to 167 ns in 8 of 9 runs (row: at most 200); ff_hot at -40 C stopped on a time step too small at 0.489 us | stage_step, same run |
+| offset before trim, share of the trim half-range | 0.010 to 0.042 (tt, 8 samples), 0.014 to 0.048 (ss_cold, 4 of 8 samples; 4 stopped on a time step too small), 0.004 to 0.276 (ff_hot, 8 samples); row: at most 0.8 | offset, same run |
+| int1's step per frame at +16 g, feedback off, CHOP low / high | 71.73 / 71.74 mV at tt, 76.63 / 76.71 mV at ff_hot (planned 70.8) | `signoff sim signoff/readout.toml sign` at commit 74c3a57 |
+| int1 and int2 loop phase margin, open-loop gain | 87.2 and 78.8 deg, 75.1 and 75.0 dB at tt | `signoff sim signoff/readout.toml loops --corner tt` at commit 74c3a57 |
+| worst CMFB loop phase margin | 76.1 deg at tt | same |
+| bias start-up, worst of two ramps | 4.92 us at tt (row: at most 20) | `signoff sim signoff/readout.toml startup --corner tt` at commit 74c3a57 |
+| co-simulated search through the bridges and kit buffers | code 10, done 187 frames after release | `signoff sim signoff/readout.toml cosim --corner tt` at commit dcef1b7 |
+| logic bench | 0 failures in 465,416 checks over 2,133 searches, worst residual 0.5 step | `iverilog` and `vvp` of `benches/cal_ctrl_tb.sv` at commit dcef1b7 |
+| conversion, power, calibration | no figure: the 348-frame runs at tt stopped on a time step too small in conversion (244.0 and 249.9 us), and CI cuts these benches after 3 minutes | see `signoff/pending` |
 
 ## Commands
 
 The project needs the sign-off command `signoff` on the machine, with ngspice, Icarus Verilog, Verilator and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 
-- `make sim CORNER=tt` runs the whole circuit at +16 g (conv_p16) and prints the density, the prediction, the error, the mean power, the trim code and the integrator swings.
+- `make sim CORNER=tt` runs the whole circuit at +16 g (conv_p16): power-up, the trim search, then conversion. It prints the density, the prediction, the error, the mean power, the trim code, the integrator swings and the CPU cost per frame.
 - `make test` runs the measurement tests, builds the co-simulation library from the RTL and runs `signoff run signoff/readout.toml`.
 
-`make cal CORNER=ff_hot SEED=3` runs the calibration bench on the two mismatch samples of one draw, `make logic` runs the logic bench, and `make vth` measures the sg13_lv threshold at ss_cold. A corner or seed that does not exist stops with a one-line error naming the valid ones.
+`make cal CORNER=ff_hot SEED=3` runs the calibration bench on the two mismatch samples of draw 3 (any positive seed), `make frames CORNER=...` times ten whole-circuit frames, `make sign CORNER=...` prints int1's step in each chop state, `make logic` runs the logic bench, and `make vth` measures the sg13_lv threshold at ss_cold. A corner or seed that does not exist stops with a one-line error before any simulation starts.
 
 ## Simulation cost
 
-The plan assumed 2 s of CPU a frame. A whole-circuit frame costs far more:
+Every whole-circuit bench prints its CPU seconds, Newton iterations and accepted time points per frame from ngspice's own counts (`meas/cost.py` reads `rusage all`). The budget is 6 s a frame on one idle core.
 
-| run (ngspice alone, one thread, trapezoidal, reltol 2e-3, chgtol 1e-15) | CPU | per frame |
-|---|---|---|
-| tt: the core with the logic levels forced, 2 frames of reset and 20 frames, default step | 350 s | about 17 s |
-| ss_cold: `benches/conv_p16.sp` with cal_ctrl, power-up and 10 frames, step capped at 2 ns | 525 s | about 50 s |
+| run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| frames10, commit 1d763c7, six other runs on the machine | 24.9 s, 2,476 iterations, 449 points | 23.1 s, 2,267, 395 | 24.5 s, 2,374, 439 |
+| offset, 28 frames a sample, run in a fresh clone of 1ba5233 (`bash .ci/run`, figures read before its stage_psr, loops, startup, sign, frames10 and cosim runs had finished); eight to thirteen runs on 8 cores | 37 to 49 s, 2,313 to 2,449 iterations | 22 to 23 s, 2,351 to 2,379 (4 samples) | 20 to 26 s, 2,257 to 2,593 |
+| first cut, conv_p16 deck of commit 44a0a3e cut to 10.5 frames, idle machine | 43.5 s, 5,672 iterations, 1,378 points | | |
 
-The kit's PSP models cost about 12 to 16 us per device evaluation on this machine (measured on inverter chains of 20 and 80 devices), and the core holds about 620 MOS devices, so one Newton iteration costs about 9 ms. A conversion run of 348 frames costs about 100 CPU minutes at tt. That is far over the CI budget of the plan, so the whole-circuit benches are capped in CI and their rows stay in `signoff/pending`.
+CPU seconds a frame depend on how many runs share the machine; the Newton iterations a frame do not, and they are the figure to compare.
+
+The transient settings of the whole-circuit decks are KLU, `set xtrtol=7` where XSPICE devices are present (they lower trtol to 1 otherwise), trapezoidal integration at reltol 2e-3 with chgtol 1e-15, a 30 ns step cap, breakpoints every 2 ns through the power-up ramp and every 0.25 ns through the first 2 ns of each rising clock edge. The attempts and their figures are in `doc/failures/frame_cost.rst`.
+
+At this cost the 348-frame conversion runs and the 247-frame calibration run take over two hours each, so CI cuts them after 3 minutes (`signoff/budget-ci.toml`) and their rows stay in `signoff/pending`; `make sim` and `make cal` raise the time-out with `signoff/budget-full.toml`. Every other bench runs whole in CI. `.ci/run` prints its wall time and total CPU at the end.
 
 ## Layout of the repository
 
