@@ -61,7 +61,7 @@ The plan was broken by concrete cases before any design work. The table keeps ea
      - minor
      - Only the longest run had a CPU budget, and 2 s a frame had no measured basis.
      - The 10-frame whole-circuit run at ss_cold was timed first and is recorded in the README.
-     - README, "Simulation cost". The measured cost is far above 2 s a frame; see ``doc/failures.rst``.
+     - README, "Simulation cost". The measured cost is far above the budget; see ``doc/failures/frame_cost.rst``.
 
 Second round
 ------------
