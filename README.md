@@ -36,11 +36,12 @@ Every figure below is from the schematic; no block is drawn yet. Nothing here is
 | converter stage settling to 0.1% at +16 g | 64 to 167 ns in 8 of 9 runs (row: at most 200); ff_hot at -40 C stopped on a time step too small at 0.489 us | stage_step, same run |
 | supply rejection, 20 mV VDD step, 8 samples | 18.6 to 66.2 uV at tt (row: within 200 uV) | stage_psr, same run |
 | offset before trim, share of the trim half-range | 0.010 to 0.042 (tt, 8 samples), 0.014 to 0.048 (ss_cold, 4 of 8 samples; 4 stopped on a time step too small), 0.004 to 0.276 (ff_hot, 8 samples); row: at most 0.8 | offset, same run |
-| int1's step per frame at +16 g, feedback off, CHOP low / high | 71.73 / 71.74 mV at tt, 76.63 / 76.71 mV at ff_hot (planned 70.8) | `signoff sim signoff/readout.toml sign` at commit 74c3a57 |
+| int1's step per frame at +16 g, feedback off, CHOP low / high | 71.73 / 71.74 mV at tt, 67.43 / 67.39 mV at ss_cold, 76.63 / 76.72 mV at ff_hot (planned 70.8) | `signoff sim signoff/readout.toml sign`, tt and ss_cold at commit 1ba5233, ff_hot at ceaf606 |
 | int1 and int2 loop phase margin, open-loop gain | 87.2 and 78.8 deg, 75.1 and 75.0 dB at tt | `signoff sim signoff/readout.toml loops --corner tt` at commit 74c3a57 |
-| worst CMFB loop phase margin | 76.1 deg at tt | same |
-| bias start-up, worst of two ramps | 4.92 us at tt (row: at most 20) | `signoff sim signoff/readout.toml startup --corner tt` at commit 74c3a57 |
-| co-simulated search through the bridges and kit buffers | code 10, done 187 frames after release | `signoff sim signoff/readout.toml cosim --corner tt` at commit dcef1b7 |
+| the same at ss_cold and ff_hot | 93.5 and 84.3 deg, 76.4 dB (ss_cold); 83.2 and 76.1 deg, 73.8 dB int1 (ff_hot) | `signoff sim signoff/readout.toml loops` at commit ceaf606 |
+| worst CMFB loop phase margin | 76.1 deg at tt (74c3a57), 72.7 deg at ss_cold and 78.2 deg at ff_hot (ceaf606) | same runs |
+| bias start-up, worst of two ramps | 4.92 us at tt (74c3a57), 3.92 us at ss_cold and 5.08 us at ff_hot (ceaf606); row: at most 20 | `signoff sim signoff/readout.toml startup` at each corner |
+| co-simulated search through the bridges and kit buffers | code 10, done 187 frames after release, at every corner | `signoff sim signoff/readout.toml cosim`, tt at commit dcef1b7, ss_cold and ff_hot at ceaf606 |
 | logic bench | 0 failures in 465,416 checks over 2,133 searches, worst residual 0.5 step | `iverilog` and `vvp` of `benches/cal_ctrl_tb.sv` at commit dcef1b7 |
 | conversion, power, calibration | no figure: the 348-frame runs at tt stopped on a time step too small in conversion (244.0 and 249.9 us), and CI cuts these benches after 3 minutes | see `signoff/pending` |
 
