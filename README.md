@@ -31,10 +31,10 @@ Every figure below is from the schematic; no block is drawn yet. Nothing here is
 
 | figure | value | run |
 |---|---|---|
-| converter stage phase margin, lower of the amplifying and holding states, 3 corners x 3 temperatures | 77.8 to 82.2 deg (row: at least 60) | stage_ac, run in a fresh clone of 1ba5233 (`bash .ci/run`, figures read before its stage_psr runs at ss_cold and ff_hot and its loops, startup, sign and cosim runs had finished) |
+| converter stage phase margin, lower of the amplifying and holding states, 3 corners x 3 temperatures | 77.8 to 82.2 deg (row: at least 60) | stage_ac, run in a fresh clone of 1ba5233 (`bash .ci/run`, figures read before its stage_psr runs at ff_hot and its loops, startup, sign and cosim runs had finished) |
 | charge amplifier open-loop gain, same 9 runs | 70.8 to 77.5 dB (project row: at least 60) | same |
 | converter stage settling to 0.1% at +16 g | 64 to 167 ns in 8 of 9 runs (row: at most 200); ff_hot at -40 C stopped on a time step too small at 0.489 us | stage_step, same run |
-| supply rejection, 20 mV VDD step, 8 samples | 18.6 to 66.2 uV at tt (row: within 200 uV) | stage_psr, same run |
+| supply rejection, 20 mV VDD step, 8 samples | 18.6 to 66.2 uV at tt, -49.7 to 145.1 uV at ss_cold (row: within 200 uV); ff_hot had not finished | stage_psr, same run |
 | offset before trim, share of the trim half-range | 0.010 to 0.042 (tt, 8 samples), 0.014 to 0.048 (ss_cold, 4 of 8 samples; 4 stopped on a time step too small), 0.004 to 0.276 (ff_hot, 8 samples); row: at most 0.8 | offset, same run |
 | int1's step per frame at +16 g, feedback off, CHOP low / high | 71.73 / 71.74 mV at tt, 67.43 / 67.39 mV at ss_cold, 76.63 / 76.72 mV at ff_hot (planned 70.8) | `signoff sim signoff/readout.toml sign`, tt and ss_cold at commit 1ba5233, ff_hot at ceaf606 |
 | int1 and int2 loop phase margin, open-loop gain | 87.2 and 78.8 deg, 75.1 and 75.0 dB at tt | `signoff sim signoff/readout.toml loops --corner tt` at commit 74c3a57 |
@@ -61,7 +61,7 @@ Every whole-circuit bench prints its CPU seconds, Newton iterations and accepted
 | run | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | frames10 (`make frames`), commit 1d763c7, six other runs on the machine | 24.9 s, 2,476 iterations, 449 points | 23.1 s, 2,267, 395 | 24.5 s, 2,374, 439 |
-| offset, 28 frames a sample, run in a fresh clone of 1ba5233 (`bash .ci/run`, figures read before its stage_psr runs at ss_cold and ff_hot and its loops, startup, sign and cosim runs had finished); eight to thirteen runs on 8 cores | 37 to 49 s, 2,313 to 2,449 iterations | 22 to 23 s, 2,351 to 2,379 (4 samples) | 20 to 26 s, 2,257 to 2,593 |
+| offset, 28 frames a sample, run in a fresh clone of 1ba5233 (`bash .ci/run`, figures read before its stage_psr runs at ff_hot and its loops, startup, sign and cosim runs had finished); eight to thirteen runs on 8 cores | 37 to 49 s, 2,313 to 2,449 iterations | 22 to 23 s, 2,351 to 2,379 (4 samples) | 20 to 26 s, 2,257 to 2,593 |
 | first cut, conv_p16 deck of commit 44a0a3e cut to 10.5 frames, idle machine | 43.5 s, 5,672 iterations, 1,378 points | | |
 
 CPU seconds a frame depend on how many runs share the machine; the Newton iterations a frame do not, and they are the figure to compare.
