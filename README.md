@@ -68,7 +68,7 @@ CPU seconds a frame depend on how many runs share the machine; the Newton iterat
 
 The transient settings of the whole-circuit decks are KLU, `set xtrtol=7` where XSPICE devices are present (they lower trtol to 1 otherwise), trapezoidal integration at reltol 2e-3 with chgtol 1e-15, a 30 ns step cap, breakpoints every 2 ns through the power-up ramp and every 0.25 ns through the first 2 ns of each rising clock edge. The attempts and their figures are in `doc/failures/frame_cost.rst`.
 
-At this cost the 348-frame conversion runs and the 247-frame calibration run take over two hours each, so CI cuts them after 3 minutes (`signoff/budget-ci.toml`) and their rows stay in `signoff/pending`; `make sim` and `make cal` raise the time-out with `signoff/budget-full.toml`. Every other bench runs whole in CI. `.ci/run` prints its wall time and total CPU at the end.
+At this cost the 348-frame conversion runs and the 247-frame calibration run take over two hours each, so CI cuts them after 3 minutes (`signoff/budget-ci.toml`) and their rows stay in `signoff/pending`; `make sim` and `make cal` raise the time-out with `signoff/budget-full.toml`. Every other bench runs whole in CI. `.ci/run` prints its wall time and total CPU at the end. The one rehearsal of CI so far (a fresh clone of 1ba5233, with conv and cal cut after 10 minutes, on a machine shared with up to five other runs) had not finished after 100 minutes, with its ff_hot stage_psr samples and the loops, startup, sign and cosim benches still to run, so no CI wall time is recorded yet; the offset bench (24 samples) and stage_psr (24 samples) take most of it.
 
 ## Layout of the repository
 
