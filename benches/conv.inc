@@ -1,8 +1,9 @@
 .include fixture.inc
 
 * RESET
-* rst_n is pulsed at the start so that the logic sees a reset edge, and released midway between clock edges
-.param trelease={tframe/2}
+* rst_n is pulsed at the start so that the logic sees a reset edge. It is released a quarter slot
+* after a falling clock edge: released on the edge itself, the step control failed at ss_cold.
+.param trelease={tframe/2+tslot/4}
 vrst rst_n 0 pwl(0 0 2n 0 3n {vdd} 5n {vdd} 6n 0 {trelease} 0 {trelease+1n} {vdd})
 
 * CORE

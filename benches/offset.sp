@@ -7,7 +7,8 @@ offset: offset before trim, from int1's ramp with the trim code forced to 0 and 
 .param trst1={3.5*tslot+6*tframe+10n} tcode={3.5*tslot+16*tframe+10n} trst2={3.5*tslot+17*tframe+10n}
 
 * RESET
-vrst rst_n 0 pwl(0 0 {tframe/2} 0 {tframe/2+1n} {vdd})
+* released a quarter slot after a falling clock edge, not on it
+vrst rst_n 0 pwl(0 0 {tframe/2+tslot/4} 0 {tframe/2+tslot/4+1n} {vdd})
 
 * FORCED LOGIC LEVELS, 1 ns EDGES
 vcal cal 0 {vdd}

@@ -5,7 +5,8 @@ sign: int1's step in each chop state at +16 g with the feedback off, logic level
 * RESET
 * FRAME rises 3.5 slots after time zero; the integrators are released 10 ns after FRAME edge 3
 .param trun={3.5*tslot+3*tframe+10n}
-vrst rst_n 0 pwl(0 0 {tframe/2} 0 {tframe/2+1n} {vdd})
+* released a quarter slot after a falling clock edge, not on it
+vrst rst_n 0 pwl(0 0 {tframe/2+tslot/4} 0 {tframe/2+tslot/4+1n} {vdd})
 
 * FORCED LOGIC LEVELS: sensor, feedback off, trim code 16, comparator cleared
 vt4 trim4 0 {vdd}

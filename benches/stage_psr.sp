@@ -3,12 +3,13 @@ stage_psr: converter output moved by a 20 mV VDD step just before the sense slot
 .include stage.inc
 
 * SUPPLY STEP
-* The run starts from power-up and RST_N is released half a frame later. The supply rises
+* The run starts from power-up and RST_N is released a quarter slot after the falling clock
+* edge half a frame later (on the edge itself the step control failed). The supply rises
 * 6 ns before the clock edge that opens slot B of the fifth frame after release, while the
 * converter is still reset. VCMI and VCMO follow it over about a microsecond, so the output
 * is sampled in that frame and the three after it.
-.param trelease={tframe/2} step_frame=5
-.param step_at={trelease+tslot/2+step_frame*tframe-6n}
+.param trelease={tframe/2+tslot/4} step_frame=5
+.param step_at={tframe/2+tslot/2+step_frame*tframe-6n}
 vvdd vdd 0 pwl(0 0 200n {vdd} {step_at} {vdd} {step_at+1n} {vdd+supply_step})
 
 * CLOCK

@@ -3,9 +3,10 @@ stage_step: converter stage settling in slot B after the sense step, +16 g
 .include stage.inc
 
 * SUPPLY AND CLOCK
-* The run starts from power-up: VDD ramps from zero and RST_N is released half a frame
-* later, midway between rising clock edges.
-.param trelease={tframe/2}
+* The run starts from power-up: VDD ramps from zero and RST_N is released a quarter slot
+* after the falling clock edge half a frame later. Released on that edge, the step control
+* failed at ff_hot, -40 C.
+.param trelease={tframe/2+tslot/4}
 vvdd vdd 0 pwl(0 0 200n {vdd})
 vclk clk_src 0 pulse(0 {vdd} {tslot/2} 1n 1n {tslot/2-1n} {tslot})
 rclk clk_src clk 50
