@@ -15,7 +15,7 @@ set num_threads=1
 set xtrtol=7
 tran 61.03515625n 241u 0 30n
 rusage all
-let frames_run = 241e-6/976.5625e-9
+let frames_run = time[length(time)-1]/976.5625e-9
 echo frames_run = $&frames_run
 linearize v(frame) v(rst_n) v(done) v(intrst) v(tmode0) v(tmode1) v(xcore.int1p) v(xcore.int1n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let frame = v(frame)

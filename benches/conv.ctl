@@ -10,12 +10,18 @@ set num_threads=1
 set xtrtol=7
 tran 61.03515625n 357u 0 30n
 rusage all
-let frames_run = 357e-6/976.5625e-9
+let frames_run = time[length(time)-1]/976.5625e-9
 echo frames_run = $&frames_run
-meas tran idd avg i(vvdd) from=200u to=340u
-meas tran vsup avg v(vdd) from=200u to=340u
-let power_mw = -1000*idd*vsup
-echo power_mw = $&power_mw
+* only from a run that reached the end of the power window, because a failed meas keeps its old value
+let reached = time[length(time)-1]
+if reached > 340e-6
+  meas tran idd avg i(vvdd) from=200u to=340u
+  meas tran vsup avg v(vdd) from=200u to=340u
+  let power_mw = -1000*idd*vsup
+  echo power_mw = $&power_mw
+else
+  echo conv: the run stopped at $&reached s, before the end of the power window
+end
 linearize v(frame) v(done) v(bs) v(xcore.int1p) v(xcore.int1n) v(xcore.int2p) v(xcore.int2n) v(xcore.dacp) v(xcore.dacn) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let frame = v(frame)
 let done = v(done)

@@ -12,6 +12,6 @@ set num_threads=1
 set xtrtol=7
 tran 61.03515625n 10.25u 0 30n
 rusage all
-let frames_run = 10.25e-6/976.5625e-9
+let frames_run = time[length(time)-1]/976.5625e-9
 echo frames_run = $&frames_run
 .endc

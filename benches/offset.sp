@@ -3,8 +3,8 @@ offset: offset before trim, from int1's ramp with the trim code forced to 0 and 
 .include fixture.inc
 
 * TIMING
-* FRAME rises 3.5 slots after time zero; the integrator resets end 10 ns after FRAME edges 6 and 17
-.param trst1={3.5*tslot+6*tframe+10n} tcode={3.5*tslot+16*tframe+10n} trst2={3.5*tslot+17*tframe+10n}
+* FRAME rises 3.5 slots after time zero; the integrator resets end 10 ns after FRAME edges 6 and 13
+.param trst1={3.5*tslot+6*tframe+10n} tcode={3.5*tslot+12*tframe+10n} trst2={3.5*tslot+13*tframe+10n}
 
 * RESET
 * released a quarter slot after a falling clock edge, not on it
@@ -31,9 +31,9 @@ xcore vdd vss clk rst_n vref1 vref2 stp stn mass bs frame
 .options klu
 .control
 set num_threads=1
-tran 61.03515625n 27.35u 0 30n
+tran 61.03515625n 19.55u 0 30n
 rusage all
-let frames_run = 27.35e-6/976.5625e-9
+let frames_run = time[length(time)-1]/976.5625e-9
 echo frames_run = $&frames_run
 linearize v(frame) v(intrst) v(xcore.int1p) v(xcore.int1n) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let frame = v(frame)

@@ -32,7 +32,7 @@ xcore vdd vss clk rst_n vref1 vref2 stp stn mass bs frame
 set num_threads=1
 tran 61.03515625n 9u 0 30n
 rusage all
-let frames_run = 9e-6/976.5625e-9
+let frames_run = time[length(time)-1]/976.5625e-9
 echo frames_run = $&frames_run
 linearize v(frame) v(intrst) v(xcore.chop) v(xcore.int1p) v(xcore.int1n)
 let frame = v(frame)

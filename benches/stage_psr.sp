@@ -30,6 +30,8 @@ vfbsignn fbsignn vdd 0
 * shift within 0.4 uV, at two thirds of the CPU time; 2e-3 moved the shift by 7 uV. Gear
 * integration ran through a slot edge at tt, 85 C, where trapezoidal stopped on a time step
 * too small, and reads the same settling time within 0.2 ns.
+* A 5 ns step cap read 35.8 uV at tt where 1 ns read 35.1 uV, at three quarters of the CPU
+* time; 10 ns read 43.1 uV. KLU made the run slower, not faster.
 * Plates that no switch holds at the start have no DC level, so 1 TOhm from every node to
 * ground gives them one. It moves no node by more than a microvolt over the run.
 .option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12
@@ -39,13 +41,12 @@ vfbsignn fbsignn vdd 0
 set num_threads=1
 let quiet = vector(4)
 let moved = vector(4)
-let residual = vector(1)
 let count = 0
 
 foreach supply 0 0.02
   alterparam supply_step = $supply
   reset
-  tran 0.1n 8.7u 0 1n
+  tran 0.1n 8.7u 0 5n
   let output = v(convp) - v(convn)
 
   * RESET RESIDUAL
@@ -54,7 +55,9 @@ foreach supply 0 0.02
     meas tran a_end when v(pa)=0.5 fall=1 td=5.4u
     let a_at = a_end - 2e-9
     meas tran reset_end find output at=$&a_at
-    let residual[0] = reset_end
+    * kept as a variable, because a vector stays in the plot of the run that made it
+    let residual_mv = 1e3*reset_end
+    set residual_text = "$&residual_mv"
   end
 
   * SAMPLES
@@ -96,10 +99,9 @@ if count = 8
     let index = index + 1
   end
   let first = moved[0]
-  let residual_mv = 1e3*residual[0]
   echo shift_uv = $&worst
   echo shift_first_uv = $&first
-  echo residual_mv = $&residual_mv
+  echo residual_mv = $residual_text
 end
 .endc
 .end

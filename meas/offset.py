@@ -7,7 +7,7 @@ from meas.post import folder, run, supply
 from meas.wave import MeasurementError, edges, read
 
 COLUMNS = ["frame", "intrst", "int1p", "int1n"] + [f"trim{bit}" for bit in range(5)]
-LAST = 9                        # slope over edges 1 to 9 after the reset
+LAST = 5                        # slope over edges 1 to 5 after the reset
 
 
 def measure(argv):

@@ -35,8 +35,8 @@ def pair_slope(y1):
 
 
 def bench_slope(y1):
-    """Ramp of the static offset bench over 8 frames."""
-    return slope(y1, 1, 9)
+    """Ramp of the static offset bench over 4 frames."""
+    return slope(y1, 1, 5)
 
 
 def refer_offset(s_pair, s_16, accel_g=SENSE_G):
