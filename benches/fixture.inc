@@ -30,11 +30,9 @@ rclk clk_src clk 50
 cpad_clk clk 0 10p
 
 * STEP CONTROL
-* The charge tolerance of the step control is 0.1 fC, not 1 fC. At 1 fC (7 fC with trtol 7), a
-* step of 0.4 to 2 ns was taken across a logic node's whole swing at the end of the slot gap, and
-* the next step never converged: every whole-circuit run at tt stopped on a time step too small
-* within 90 us. Device currents converge to 0.1 nA.
-.options abstol=1e-10 chgtol=1e-16
+* Device currents converge to 0.1 nA, not 1 pA. At 1 pA, seven of seven whole-circuit runs at tt
+* stopped on a time step too small 52 to 88 us in, each about 3 ns after a rising clock edge.
+.options abstol=1e-10
 * Breakpoints every 2 ns through the first 300 ns hold the step short on the power-up ramp.
 * With KLU and 5 ns steps there, Newton failed at ss_cold while the devices turned on.
 * After it the step is capped at 30 ns between the edges.

@@ -31,11 +31,10 @@ vfbsignn fbsignn vdd 0
 * integration ran through a slot edge at tt, 85 C, where trapezoidal stopped on a time step
 * too small, and reads the same settling time within 0.2 ns.
 * A 5 ns step cap read 35.8 uV at tt where 1 ns read 35.1 uV, at three quarters of the CPU
-* time; 10 ns read 43.1 uV. KLU made the run slower, not faster. The charge tolerance is
-* 0.1 fC so that no step crosses a logic node's whole swing (see the whole-circuit fixture).
+* time; 10 ns read 43.1 uV. KLU made the run slower, not faster.
 * Plates that no switch holds at the start have no DC level, so 1 TOhm from every node to
 * ground gives them one. It moves no node by more than a microvolt over the run.
-.option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-16 rshunt=1e12
+.option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12
 .save v(convp) v(convn) v(pa) v(pb)
 
 .control

@@ -9,17 +9,13 @@ xi2n ck clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xi2p ck clkb VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * GAP
-* en is low from each rising clock edge until the delayed, squared-up inverse of CLK falls.
+* en is low from each rising clock edge until the delayed, squared-up inverse of CLK falls, about 5 ns later.
 * Slow ramps never reach a clock pin: they ring through the threshold and clock the counter twice.
-* The delay is graded: the slow ramp on t1 drives a long-channel stage with its own load, so no
-* minimum gate switches off a 5 ns ramp. With a minimum gate there, t2 switched in one step of
-* the simulator, and whole-circuit runs stopped on a time step too small at that point.
 xd1n t1 ck VSS VSS sg13_lv_nmos w=0.5u l=2u
 xd1p t1 ck VDD VDD sg13_lv_pmos w=1u l=2u
-xc1 t1 VSS cap_cmim w=11.8u l=11.8u  $ 210 fF, at least 5.8 ns between slots at every corner
-xd2n t2 t1 VSS VSS sg13_lv_nmos w=0.3u l=1u  $ t2 ramps over about 1 ns
-xd2p t2 t1 VDD VDD sg13_lv_pmos w=0.6u l=1u
-xc2 t2 VSS cap_cmim w=3.7u l=3.7u  $ 20 fF
+xc1 t1 VSS cap_cmim w=7.3u l=7.3u  $ 80 fF
+xd2n t2 t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xd2p t2 t1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xd3n t3 t2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xd3p t3 t2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xen1 en ck en1 VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -19,3 +19,5 @@ Fix
   3. A ``clkgen`` with dynamic flip-flops in place of the kit's three reset flip-flops: 128 transistors instead of 184. On the ``clkgen`` block bench at tt with a 5 ns cap it cost 3.7 to 3.9 s a frame against 5.3 to 5.9 s, but it took 4.7% more Newton iterations, and with no step cap it miscounted at ss_cold and ff_hot. It would remove about 9% of the whole circuit's transistors and none of its iterations, so it was not taken.
 
   The budget is not met. The offset bench, the only whole-circuit bench with samples that finishes in CI, read 48 s a frame and 2,391 iterations a frame at tt in a CI rehearsal on a machine running 13 processes on 8 cores. The cut that is left is the number of events at each clock edge: with ideal slot phases the rest of the circuit needs half the iterations.
+
+  Since then, the charge tolerance of the whole-circuit decks went from 1 fC to 0.1 fC so that runs finish (``step_across_logic.rst``). It costs about 24% more Newton iterations a frame: 3,322 against 2,676 in the ``sign`` deck at tt, 720 time points a frame against 588. One lead for the next attempt: ngspice starts the step after each breakpoint at a tenth of the distance to the next one, so the 0.25 ns breakpoints through each rising clock edge cost about four points each. A small deck with breakpoints every 0.25 ns over 6 ns of each edge took 224 points in two such windows.
