@@ -5,7 +5,7 @@ CONFIG := signoff/readout.toml
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
-.PHONY: sim cal frames sign test pytest logic cosim vth check-corner check-seed clean
+.PHONY: sim cal forced frames sign test pytest logic cosim vth check-corner check-seed clean
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
@@ -25,6 +25,10 @@ sim: check-corner cosim
 # calibration at +16 g on the two mismatch samples of draw SEED: trim code, offset before and after trim
 cal: check-corner check-seed cosim
 	signoff sim $(CONFIG) cal -D budget=signoff/budget-full.toml --corner $(CORNER) --samples 2 --seed $(SEED) --out build/signoff/cal-$(CORNER)-$(SEED)
+
+# conversion at -16 g with the logic levels forced (trim code 16, no search): density and CPU per frame
+forced: check-corner
+	signoff sim $(CONFIG) conv_forced -D budget=signoff/budget-full.toml --corner $(CORNER) --out build/signoff/forced-$(CORNER)
 
 # ten whole-circuit frames from power-up: CPU seconds and Newton iterations per frame
 frames: check-corner cosim
