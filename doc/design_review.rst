@@ -81,7 +81,7 @@ The first cut was read as netlists and its whole-circuit runs were timed. The pl
      - serious
      - A slot counter moved into the co-simulated logic would set every non-overlap by ideal bridge delays, and at the fast corner the 5 ns gap closes after about 3.5 ns.
      - The slot timing stays in ``clkgen`` as transistors.
-     - The whole-circuit benches at every corner (``frames10``, ``sign``, the conversion and ``cal`` benches); ``frame_edges`` in ``meas/frames.py`` refuses a record whose FRAME edges are not one frame apart.
+     - The whole-circuit benches at every corner (``frames10``, ``sign``, the conversion and ``cal`` benches); ``frame_edges`` in ``meas/frames.py`` refuses a record whose FRAME edges are not one frame apart. ``sign`` prints the shortest non-overlap with the core's own loads (project row ``slot_gap``, at least 5 ns, not met yet).
    * - R12
      - serious
      - A comparator clear tied to int_rst leaves the first decision after a reset on a shorted int2, and a clear that rises before the read erases the search's decision.
