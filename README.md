@@ -52,6 +52,7 @@ Full runs outside CI (`make sim`, or `signoff sim ... -D budget=signoff/budget-f
 |---|---|---|
 | conv_zero, conv_m16, conv_p16 at tt, commit 7f5d3f0 | device currents to 1 pA | stopped at 58.7, 52.1 and 66.5 us |
 | conv_p16 and conv_zero at tt, commit a8f6052 | device currents to 0.1 nA | stopped at 84.1 and 114.4 us |
+| conv_m16 at tt, commit a8f6052 | device currents to 0.1 nA | search done at 182.5 us with trim code 16; stopped at 266.0 us, 84 frames into conversion. The bitstream mean over frames 33 to 83 after DONE, the part of the 128-frame window that was reached, is -0.451 against -0.448 predicted, uncorrected for int1's change (read from the partial record with `meas/frames.py`; not the row's measure) |
 | conv_forced at tt (forced logic, 169 frames), commit 6620077 | device currents to 0.1 nA | stopped at 37.5 us |
 
 ## Commands
