@@ -5,7 +5,7 @@ CONFIG := signoff/readout.toml
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
-.PHONY: sim cal forced frames sign test pytest logic cosim vth check-corner check-seed clean
+.PHONY: sim cal forced crossings frames sign test pytest logic cosim vth check-corner check-seed clean
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
@@ -29,6 +29,17 @@ cal: check-corner check-seed cosim
 # conversion at -16 g with the logic levels forced (trim code 16, no search): density and CPU per frame
 forced: check-corner
 	signoff sim $(CONFIG) conv_forced -D budget=signoff/budget-full.toml --corner $(CORNER) --out build/signoff/forced-$(CORNER)
+
+# each block's shortest bench once at the crossings of the supply, temperature and process ranges
+CROSSINGS := slow_cold_high fast_hot_low slow_mos_best_passives fast_mos_worst_passives
+crossings: cosim
+	@failed=0; for corner in $(CROSSINGS); do \
+	  case $$corner in slow*) temp=-40;; *) temp=85;; esac; \
+	  for bench in stage_ac stage_step loops startup sign; do \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner --at temp=$$temp \
+	      --out build/crossings/$$bench-$$corner || failed=$$((failed + 1)); \
+	  done; \
+	done; echo "crossings: $$failed runs failed"; test $$failed -eq 0
 
 # ten whole-circuit frames from power-up: CPU seconds and Newton iterations per frame
 frames: check-corner cosim
