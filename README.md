@@ -54,6 +54,7 @@ Full runs outside CI (`make sim`, or `signoff sim ... -D budget=signoff/budget-f
 | conv_p16 and conv_zero at tt, commit a8f6052 | device currents to 0.1 nA | stopped at 84.1 and 114.4 us |
 | conv_m16 at tt, commit a8f6052 | device currents to 0.1 nA | search done at 182.5 us with trim code 16; stopped at 266.0 us, 84 frames into conversion. The bitstream mean over frames 33 to 83 after DONE, the part of the 128-frame window that was reached, is -0.451 against -0.448 predicted, uncorrected for int1's change (read from the partial record with `meas/frames.py`; not the row's measure) |
 | conv_forced at tt (forced logic, 169 frames), commit 6620077 | device currents to 0.1 nA | stopped at 37.5 us |
+| conv_forced at ff_hot, commit 7a6ec99 (`make forced CORNER=ff_hot`) | 0.1 nA, breakpoints through the slot gap | finished: density -0.4437 against -0.4483 predicted at -16 g, error +0.0046 (row for the searched run: within 0.02); int1 -0.349 to 0.216 V, int2 -0.288 to 0.165 V; 2,605 iterations and 687 points a frame |
 
 ## Commands
 
@@ -62,7 +63,7 @@ The project needs the sign-off command `signoff` on the machine, with ngspice, I
 - `make sim CORNER=tt` runs the whole circuit at +16 g (conv_p16): power-up, the trim search, then conversion. It prints the density, the prediction, the error, the mean power, the trim code, the integrator swings and the CPU cost per frame.
 - `make test` runs the measurement tests, builds the co-simulation library from the RTL and runs `signoff run signoff/readout.toml`.
 
-`make cal CORNER=ff_hot SEED=3` runs the calibration bench on the two mismatch samples of draw 3 (any positive seed), `make forced CORNER=...` runs the core converting at -16 g with the logic levels forced (trim code 16, no search), `make frames CORNER=...` times ten whole-circuit frames, `make sign CORNER=...` prints int1's step in each chop state, `make logic` runs the logic bench, and `make vth` measures the sg13_lv threshold at ss_cold. A corner or seed that does not exist stops with a one-line error before any simulation starts.
+`make cal CORNER=ff_hot SEED=3` runs the calibration bench on the two mismatch samples of draw 3 (any positive seed), `make forced CORNER=...` runs the core converting at -16 g with the logic levels forced (trim code 16, no search), `make crossings` runs each block's shortest bench at four crossings of the supply, temperature and process ranges (`doc/crossings.rst`), `make frames CORNER=...` times ten whole-circuit frames, `make sign CORNER=...` prints int1's step in each chop state, `make logic` runs the logic bench, and `make vth` measures the sg13_lv threshold at ss_cold. A corner or seed that does not exist stops with a one-line error before any simulation starts.
 
 ## Simulation cost
 
