@@ -13,4 +13,4 @@ Cause
 Fix (partial)
   Device currents in the whole-circuit decks converge to 0.1 nA instead of 1 pA (``benches/fixture.inc``). Two conversion runs at tt with that change alone, on clkgen's first gap delay, ran for 85 minutes of CPU, well past every earlier stop, before they were stopped to free the machine. It did not hold: at commit a8f6052, conv_p16 stopped at 84.1 us, conv_zero at 114.4 us and conv_m16 at 266.0 us (84 frames into conversion, after a search that ended on code 16), the forced-logic run ``conv_forced`` at 37.5 us, and in the CI rehearsal of 1c5648e one of 24 offset samples (ff_hot, sample 8) at 1.10 us. Every one of these was again 3 ns after a rising clock edge.
 
-  The long runs (conversion, calibration, ``conv_forced``, ``frames10``) now also take breakpoints every 0.25 ns from 2 to 5 ns after each rising clock edge (``benches/edges.inc``), so that no step can cross t2's swing. In the ``sign`` deck at tt they moved int1's steps by less than 0.005 mV (71.723 and 71.743 mV against 71.726 and 71.738 mV) and cost 17% more Newton iterations a frame (2,909 against 2,479). Whether they hold over a whole run is recorded in README.
+  The long runs (conversion, calibration, ``conv_forced``, ``frames10``) now also take breakpoints every 0.25 ns from 2 to 5 ns after each rising clock edge (``benches/edges.inc``), so that no step can cross t2's swing. In the ``sign`` deck at tt they moved int1's steps by less than 0.005 mV (71.723 and 71.743 mV against 71.726 and 71.738 mV) and cost 17% more Newton iterations a frame (2,909 against 2,479). With them, the forced-logic run ``conv_forced`` (170 frames, commit 7a6ec99) finished at all three corners: at tt and ff_hot its density at -16 g was within 0.0051 and 0.0046 of the prediction, and at ss_cold the measurement refused the record for a comparator output at mid-rail in one frame. No run with the search has been made with them yet.

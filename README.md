@@ -44,7 +44,7 @@ Every figure below is from the schematic; no block is drawn yet. Nothing here is
 | bias start-up, worst of two ramps | 3.92 to 5.08 us over the three corners (row: at most 20) | startup |
 | co-simulated search through the bridges and kit buffers | code 10, done 187 frames after release, at every corner | cosim |
 | logic bench | 0 failures | logic_tb |
-| conversion, power, calibration | no figure: every full run so far stopped on a time step too small 3 ns after a rising clock edge (see below), and CI cuts these benches after 3 minutes | `signoff/pending` |
+| conversion, power, calibration | no row figure: every full run with the search so far stopped on a time step too small 3 ns after a rising clock edge, and CI cuts these benches after 3 minutes. With forced logic (no search) and the long-run breakpoints, the core converted -16 g within 0.0051 of the prediction at tt and 0.0046 at ff_hot (see below) | `signoff/pending` |
 
 Full runs outside CI (`make sim`, or `signoff sim ... -D budget=signoff/budget-full.toml`):
 
@@ -54,6 +54,8 @@ Full runs outside CI (`make sim`, or `signoff sim ... -D budget=signoff/budget-f
 | conv_p16 and conv_zero at tt, commit a8f6052 | device currents to 0.1 nA | stopped at 84.1 and 114.4 us |
 | conv_m16 at tt, commit a8f6052 | device currents to 0.1 nA | search done at 182.5 us with trim code 16; stopped at 266.0 us, 84 frames into conversion. The bitstream mean over frames 33 to 83 after DONE, the part of the 128-frame window that was reached, is -0.451 against -0.448 predicted, uncorrected for int1's change (read from the partial record with `meas/frames.py`; not the row's measure) |
 | conv_forced at tt (forced logic, 169 frames), commit 6620077 | device currents to 0.1 nA | stopped at 37.5 us |
+| conv_forced at tt, commit 7a6ec99 (`make forced`) | 0.1 nA, breakpoints through the slot gap | finished: density -0.4432 against -0.4483 predicted at -16 g, error +0.0051; int1 -0.331 to 0.197 V, int2 -0.287 to 0.146 V; 2,794 iterations and 718 points a frame |
+| conv_forced at ss_cold, commit 7a6ec99 | same | all 170 frames ran, but the measurement refused the record: BS read 0.54 V in the middle of slot C of frame 153, neither low nor high. Not explained yet |
 | conv_forced at ff_hot, commit 7a6ec99 (`make forced CORNER=ff_hot`) | 0.1 nA, breakpoints through the slot gap | finished: density -0.4437 against -0.4483 predicted at -16 g, error +0.0046 (row for the searched run: within 0.02); int1 -0.349 to 0.216 V, int2 -0.288 to 0.165 V; 2,605 iterations and 687 points a frame |
 
 ## Commands
