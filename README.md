@@ -95,4 +95,5 @@ At this cost the 348-frame conversion runs and the 247-frame calibration run tak
 | `meas/` | measurements run after each deck (density, slopes, settling) |
 | `tests/` | tests of the measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossings/` | the sign-off configuration with four more corners, for `make crossings` outside CI |
 | `doc/` | design review, failure notes, the threshold measurement |
