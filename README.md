@@ -75,7 +75,7 @@ Every whole-circuit bench prints its CPU seconds, Newton iterations and accepted
 |---|---|---|---|
 | offset, 20 frames a sample, CI rehearsal of 1c5648e | 2,304 to 2,430 iterations, 519 to 534 points, 24 to 27 s | 2,356 to 2,414, 501 to 513, 27 to 29 s | 2,340 to 2,536, 501 to 506, 28 to 33 s |
 | sign, 9.2 frames, same run | 2,479 iterations, 572 points, 19.5 s | 2,441, 554, 19.2 s | 2,470, 549, 17.2 s |
-| sign with the long-run breakpoints of `benches/edges.inc`, commit 7a6ec99 | 2,909 iterations, 780 points | | |
+| sign with `benches/edges.inc` included (a scratch copy of the deck at commit 7a6ec99) | 2,909 iterations, 780 points | | |
 | first cut, conv_p16 deck of commit 44a0a3e cut to 10.5 frames, idle machine | 5,672 iterations, 1,378 points, 43.5 s | | |
 
 CPU seconds a frame depend on how many runs share the machine; the Newton iterations a frame do not, and they are the figure to compare.
