@@ -111,4 +111,22 @@ xo5 fr q1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xo6 fr q1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xo7 FRAME fr VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xo8 FRAME fr VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* WIRE LOADS
+* estimated from the floorplan: en and the counter outputs run to every slot decoder
+cw_ck ck VSS 5f
+cw_t2 t2 VSS 2f
+cw_t3 t3 VSS 2f
+cw_en en VSS 10f
+cw_q0 q0 VSS 5f
+cw_q0n q0n VSS 5f
+cw_q1 q1 VSS 5f
+cw_q1n q1n VSS 5f
+cw_pab pab VSS 2f
+cw_pbn PBN VSS 2f
+cw_pcb pcb VSS 2f
+cw_pdn PDN VSS 2f
+cw_ph1n PH1N VSS 2f
+cw_ph2b ph2b VSS 2f
+cw_chop chop VSS 2f
+cw_fr fr VSS 2f
 .ends clkgen
