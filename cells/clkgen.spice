@@ -9,10 +9,9 @@ xi2n ck clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xi2p ck clkb VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * GAP
-* en is low from each rising clock edge until the delayed, squared-up inverse of CLK falls, 8 to 11 ns
-* later over the corners. Slow ramps never reach a clock pin: they ring through the threshold and clock
-* the counter twice.
-xd1n t1 ck VSS VSS sg13_lv_nmos w=0.15u l=3u  $ about 6 uA into 80 fF sets the gap
+* en is low from each rising clock edge until the delayed, squared-up inverse of CLK falls, about 5 ns later.
+* Slow ramps never reach a clock pin: they ring through the threshold and clock the counter twice.
+xd1n t1 ck VSS VSS sg13_lv_nmos w=0.5u l=2u
 xd1p t1 ck VDD VDD sg13_lv_pmos w=1u l=2u
 xc1 t1 VSS cap_cmim w=7.3u l=7.3u  $ 80 fF
 xd2n t2 t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
