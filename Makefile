@@ -3,9 +3,12 @@ CORNER ?= tt
 SEED ?= 1
 CONFIG := signoff/readout.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 export PDK ?= ihp-sg13g2
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := build/gds/charge_amp.gds
 
-.PHONY: sim cal forced crossings frames sign test pytest logic cosim vth check-corner check-seed clean
+.PHONY: sim cal forced crossings frames sign test pytest logic cosim layout pex vth check-corner check-seed clean
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
@@ -56,8 +59,24 @@ logic:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: pytest cosim
-	signoff run $(CONFIG)
+# the converter stage drawn by its script; $(PYTHON_EXE) is the Python that has the klayout module
+$(GDS): layout/charge_amp.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(PYTHON_EXE) layout/charge_amp.py $@
+
+# the drawing and the kit's DRC deck (main and extra rules, no density), one thread
+layout: $(GDS)
+	rm -rf build/drc
+	$(PYTHON_EXE) $(KLAYOUT_TECH)/tech/drc/run_drc.py --path $(GDS) --topcell charge_amp --run_dir build/drc \
+	  --mp 1 --run_mode flat --no_density
+
+# LVS against the schematic and capacitance-only extraction: build/extracted/charge_amp.spice
+pex: $(GDS)
+	signoff extract signoff/charge_amp.toml charge_amp
+
+# every configuration, the drawn stage first; a failure in one still runs the other
+test: pytest cosim $(GDS)
+	@failed=0; for config in signoff/charge_amp.toml $(CONFIG); do signoff run $$config || failed=1; done; test $$failed -eq 0
 
 clean:
 	rm -rf build

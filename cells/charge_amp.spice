@@ -7,11 +7,12 @@ xota VDD VSS inp inn OUTP OUTN IB VCMO PH1 PH2 ota_fc
 xsw_mass MASS CONNECT inn VSS sg13_lv_nmos w=8u l=0.13u ng=2
 * Same switch on the replica side, so its channel charge lands on both inputs alike
 xsw_dummy rpl CONNECT inp VSS sg13_lv_nmos w=8u l=0.13u ng=2
-xcrep rpl VSS cap_cmim w=42.4u l=42.4u  $ 2.7 pF, the summing node's own capacitance
+xcrep rpl VSS cap_cmim w=12.24u l=12.24u m=12  $ 2.7 pF, the summing node's own capacitance
 
 * FEEDBACK CAPACITORS
-xcfp inn OUTP cap_cmim w=25.7u l=25.7u  $ 1 pF
-xcfn inp OUTN cap_cmim w=25.7u l=25.7u
+* Drawn as units interleaved with the replica's, so the three share one centroid
+xcfp inn OUTP cap_cmim w=12.85u l=12.85u m=4  $ 1 pF
+xcfn inp OUTN cap_cmim w=12.85u l=12.85u m=4
 
 * RESET
 * The outputs are shorted to each other, not tied to VCMO, so the CMFB sets their level and nothing fights it.
@@ -22,9 +23,4 @@ xrs_inp inp RESETE VCMI VSS sg13_lv_nmos w=2u l=0.13u
 * The gate pair below is 2.4 kOhm there (3.7 kOhm at worst, 0.64 V), 1.5 ns on the outputs.
 xro_n OUTP RESET OUTN VSS sg13_lv_nmos w=4u l=0.5u
 xro_p OUTP RESETN OUTN VDD sg13_lv_pmos w=8u l=0.5u ng=2
-
-* WIRING ESTIMATE
-cw1 inn VSS 20f
-cw2 inp VSS 20f
-cw3 rpl VSS 20f
 .ends charge_amp

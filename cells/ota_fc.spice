@@ -94,11 +94,4 @@ xs4 cs_r PH2 cmc VSS sg13_lv_nmos w=0.5u l=0.3u
 * nodes through large inductors.
 .nodeset v(fn)=0.21 v(fp)=0.21 v(sense_n)=0.34 v(sense_p)=0.34 v(gate_fn)=0.55 v(gate_fp)=0.55
 .nodeset v(boost_src)=0.77 v(cmc)=0.29 v(vbn)=0.29
-
-* WIRING ESTIMATE
-cw1 fn VSS 35f  $ with the bottom plate of xcbn
-cw2 fp VSS 35f
-cw3 OUTP VSS 15f
-cw4 OUTN VSS 15f
-cw5 cmc VSS 5f
 .ends ota_fc

@@ -19,4 +19,12 @@ xro1p OUTP RESETN OUTN VDD sg13_lv_pmos w=8u l=0.5u ng=2
 * WIRING ESTIMATE
 cw1 SP VSS 15f
 cw2 SN VSS 15f
+* The OTA's own loads stand here, not in ota_fc, because the drawn charge_amp compares ota_fc with its
+* layout, where ideal capacitors have no match. ngspice names a node of this cell xota.fn exactly as it
+* names the OTA's inner node fn, so these reach inside it.
+cw3 xota.fn VSS 35f  $ with the bottom plate of xcbn
+cw4 xota.fp VSS 35f
+cw5 OUTP VSS 15f
+cw6 OUTN VSS 15f
+cw7 xota.cmc VSS 5f
 .ends sc_int
