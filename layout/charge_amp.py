@@ -228,7 +228,7 @@ def capacitor_array(x0, y0):
 
 
 # CHANNELS
-TRACK = 0.8
+TRACK = 1.2
 channels = []  # (y of the first track, {net: track index}, x of each net's risers)
 
 
@@ -273,76 +273,102 @@ def spine(x0, ports):
             top.shapes(layout.layer(number, 2)).insert(db.DBox(at - 0.15, track - 0.15, at + 0.15, track + 0.15))
             top.shapes(layout.layer(number, 25)).insert(db.DText(net, at, track))
         if len(rows) > 1:
-            lines[net] = x
+            lines[net] = (x, low)
             x -= TRACK
     return x, lines
 
 
 # FLOORPLAN
-# Rows from the bottom: the Cf array, the OTA's capacitors, the NMOS rows, the PMOS rows, the input pair
-# in its own well ring, and the resistors. Every row is joined by risers to the channel above it.
+# Rows from the bottom: the Cf array, the input pair in its own well ring beside the sensing resistors,
+# the switches with the CMFB capacitors, the NMOS sinks, the PMOS rows, and the OTA's capacitors beside
+# the bias resistors. The summing nodes and the CMFB node are kept to the lowest channels. Every row is
+# joined by risers to the channel above it.
 def draw(path):
-    y = 0.0
     x0 = 0.0
 
-    # ARRAY AND CMFB SENSING CAPACITORS
-    width, height = capacitor_array(x0, y + 6.0)
-    x = x0 + width + 3.0
-    for plate, bottom in (("cmc", "OUTP"), ("cmc", "OUTN")):
-        x += capacitor(x, y + 6.0 + height - 16.0, 8.2, plate, bottom) + 5.0
-    right = x
-    y = channel(y + 6.0 + height + 1.0)
+    # CF ARRAY
+    width, height = capacitor_array(x0, 6.0)
+    right = x0 + width
+    y = channel(6.0 + height + 1.0)
 
-    # OTA CAPACITORS
-    x = x0 + 1.0
-    for plate, bottom, side in (("gate_fn", "VSS", 18.3), ("sense_n", "fn", 18.3), ("sense_p", "fp", 18.3),
-                                ("gate_fp", "VSS", 18.3), ("csp_l", "cs_r", 8.2), ("csn_l", "cs_r", 8.2)):
-        x += capacitor(x, y + 3.0, side, plate, bottom) + 4.0
+    # INPUT PAIR
+    # ABBA with a dummy at each end, each half of xm1 and xm2 drawn as eight fingers; the dummies are
+    # tied off to VDD. An n-tap ring in the same well guards the row.
+    base = y + 5.0
+    x = x0 + 6.0
+    for drain, gate in [("VDD", "VDD"), ("sense_n", "inp"), ("sense_p", "inn"),
+                        ("sense_p", "inn"), ("sense_n", "inp"), ("VDD", "VDD")]:
+        fingers = 1 if drain == "VDD" else 8
+        x += mos("pmos", x, base, 5 * fingers, 0.5, fingers, drain, gate, "VDD" if drain == "VDD" else "tail") + 2.4
+    box("NWell", x0 + 0.3, base - 3.6, x + 2.0, base + 5.0 + 2.0)
+    ring(x0 + 0.6, base - 3.3, x + 1.7, base + 5.0 + 1.7, "n")
+    rise("VDD", x0 + 2.0, base + 5.0 + 1.4, "M1")
+
+    # SENSING RESISTORS
+    x += 5.0
+    substrate_row(x - 2.0, x + 2 * (20.2 + 1.22 + 3.0) - 3.0, base + 1.0)
+    for first, second in (("sense_n", "fn"), ("sense_p", "fp")):
+        x += resistor("rppd", x, base + 1.0, 20.2, 0, first, second) + 3.0
     right = max(right, x)
-    y = channel(y + 3.0 + 18.3 + 4.0)
+    y = channel(base + 5.0 + 2.5)
 
-    # FOLDING SINKS
+    # SWITCHES, CASCODES AND CMFB CAPACITORS
     base = y + 3.0
     end, tallest = mos_row("nmos", x0 + 3.0, base, [
-        ("xm3", 80, 2, 16, "fn", "cmc", "VSS"),
-        ("xm4", 80, 2, 16, "fp", "cmc", "VSS"),
-    ])
-    substrate_row(x0 + 0.5, end + 2.0, base)
-    y = channel(base + tallest + 1.5)
-
-    # NMOS BIAS, CASCODES AND SWITCHES
-    base = y + 3.0
-    end, tallest = mos_row("nmos", x0 + 3.0, base, [
-        ("xm5", 16, 0.5, 4, "OUTN", "gate_fn", "fn"),
-        ("xm6", 16, 0.5, 4, "OUTP", "gate_fp", "fp"),
-        ("xmnb", 10, 2, 2, "vbn", "vbn", "VSS"),
-        ("xmns", 10, 2, 2, "vbpc", "vbn", "VSS"),
-        ("xmln", 4.5, 2, 1, "gate_fn", "vbn", "VSS"),
-        ("xmlp", 4.5, 2, 1, "gate_fp", "vbn", "VSS"),
-        ("xs1", 0.5, 0.5, 1, "csp_l", "PH1", "VCMO"),
-        ("xs3", 1, 0.5, 1, "csp_l", "PH2", "OUTP"),
-        ("xs5", 0.5, 0.5, 1, "csn_l", "PH1", "VCMO"),
-        ("xs7", 1, 0.5, 1, "csn_l", "PH2", "OUTN"),
-        ("xs2", 0.5, 0.3, 1, "cs_r", "PH1", "vbn"),
-        ("xs4", 0.5, 0.3, 1, "cs_r", "PH2", "cmc"),
         ("xsw_mass", 8, 0.13, 2, "MASS", "CONNECT", "inn"),
         ("xsw_dummy", 8, 0.13, 2, "rpl", "CONNECT", "inp"),
         ("xrs_inn", 2, 0.13, 1, "inn", "RESETE", "VCMI"),
         ("xrs_inp", 2, 0.13, 1, "inp", "RESETE", "VCMI"),
         ("xro_n", 4, 0.5, 1, "OUTP", "RESET", "OUTN"),
+        ("xm5", 16, 0.5, 4, "OUTN", "gate_fn", "fn"),
+        ("xm6", 16, 0.5, 4, "OUTP", "gate_fp", "fp"),
+        ("xs3", 1, 0.5, 1, "csp_l", "PH2", "OUTP"),
+        ("xs7", 1, 0.5, 1, "csn_l", "PH2", "OUTN"),
+        ("xs1", 0.5, 0.5, 1, "csp_l", "PH1", "VCMO"),
+        ("xs5", 0.5, 0.5, 1, "csn_l", "PH1", "VCMO"),
+        ("xs2", 0.5, 0.3, 1, "cs_r", "PH1", "vbn"),
+        ("xs4", 0.5, 0.3, 1, "cs_r", "PH2", "cmc"),
+    ])
+    substrate_row(x0 + 0.5, end + 2.0, base)
+    x = end + 4.0
+    for plate, bottom in (("cmc", "OUTP"), ("cmc", "OUTN"), ("csp_l", "cs_r"), ("csn_l", "cs_r")):
+        x += capacitor(x, base, 8.2, plate, bottom) + 4.0
+    right = max(right, x)
+    y = channel(base + 8.2 + 4.0)
+
+    # FOLDING SINKS AND NMOS BIAS
+    base = y + 3.0
+    end, tallest = mos_row("nmos", x0 + 3.0, base, [
+        ("xm3", 80, 2, 16, "fn", "cmc", "VSS"),
+        ("xm4", 80, 2, 16, "fp", "cmc", "VSS"),
+        ("xmnb", 10, 2, 2, "vbn", "vbn", "VSS"),
+        ("xmns", 10, 2, 2, "vbpc", "vbn", "VSS"),
+        ("xmln", 4.5, 2, 1, "gate_fn", "vbn", "VSS"),
+        ("xmlp", 4.5, 2, 1, "gate_fp", "vbn", "VSS"),
     ])
     substrate_row(x0 + 0.5, end + 2.0, base)
     right = max(right, end + 2.0)
     y = channel(base + tallest + 1.5)
 
-    # PMOS MIRROR AND TAIL
+    # PMOS BIAS AND SWITCHES, BOOST AMPLIFIERS IN THEIR OWN WELLS
     base = y + 3.5
     end, tallest = mos_row("pmos", x0 + 3.0, base, [
-        ("xmt", 120, 2, 24, "tail", "IB", "VDD"),
-        ("xmib", 30, 2, 6, "IB", "IB", "VDD"),
-        ("xmbt", 30, 2, 6, "boost_src", "IB", "VDD"),
+        ("xs3p", 2, 0.13, 1, "csp_l", "PH1", "OUTP"),
+        ("xs7p", 2, 0.13, 1, "csn_l", "PH1", "OUTN"),
+        ("xro_p", 8, 0.5, 2, "OUTP", "RESETN", "OUTN"),
+        ("xmpn", 15, 2, 3, "vbn", "IB", "VDD"),
+        ("xmpd", 15, 1, 3, "vbpc", "vbpc", "pfold_ref"),
     ])
     well_row(x0 + 0.3, end + 2.0, base, tallest, "VDD")
+    start = end + 4.5
+    end, _ = mos_row("pmos", start + 2.7, base, [
+        ("xmbn", 8, 1, 2, "gate_fn", "sense_n", "boost_src"),
+        ("xmbp", 8, 1, 2, "gate_fp", "sense_p", "boost_src"),
+    ])
+    well_row(start, end + 2.0, base, tallest, "boost_src")
+    start = end + 4.5
+    end, _ = mos_row("pmos", start + 2.7, base, [("xmbr", 16, 1, 4, "VSS", "VSS", "boost_ref")])
+    well_row(start, end + 2.0, base, tallest, "boost_ref")
     right = max(right, end + 2.0)
     y = channel(base + tallest + 2.0)
 
@@ -358,51 +384,27 @@ def draw(path):
     right = max(right, end + 2.0)
     y = channel(base + tallest + 2.0)
 
-    # PMOS BIAS AND SWITCHES, BOOST AMPLIFIERS IN THEIR OWN WELLS
+    # PMOS MIRROR AND TAIL
     base = y + 3.5
     end, tallest = mos_row("pmos", x0 + 3.0, base, [
-        ("xmpn", 15, 2, 3, "vbn", "IB", "VDD"),
-        ("xmpd", 15, 1, 3, "vbpc", "vbpc", "pfold_ref"),
-        ("xs3p", 2, 0.13, 1, "csp_l", "PH1", "OUTP"),
-        ("xs7p", 2, 0.13, 1, "csn_l", "PH1", "OUTN"),
-        ("xro_p", 8, 0.5, 2, "OUTP", "RESETN", "OUTN"),
+        ("xmt", 120, 2, 24, "tail", "IB", "VDD"),
+        ("xmib", 30, 2, 6, "IB", "IB", "VDD"),
+        ("xmbt", 30, 2, 6, "boost_src", "IB", "VDD"),
     ])
     well_row(x0 + 0.3, end + 2.0, base, tallest, "VDD")
-    start = end + 4.5
-    end, _ = mos_row("pmos", start + 2.7, base, [
-        ("xmbn", 8, 1, 2, "gate_fn", "sense_n", "boost_src"),
-        ("xmbp", 8, 1, 2, "gate_fp", "sense_p", "boost_src"),
-    ])
-    well_row(start, end + 2.0, base, tallest, "boost_src")
-    start = end + 4.5
-    end, _ = mos_row("pmos", start + 2.7, base, [("xmbr", 16, 1, 4, "VSS", "VSS", "boost_ref")])
-    well_row(start, end + 2.0, base, tallest, "boost_ref")
     right = max(right, end + 2.0)
     y = channel(base + tallest + 2.0)
 
-    # INPUT PAIR
-    # ABBA with a dummy at each end, each half of xm1 and xm2 drawn as eight fingers; the dummies are
-    # tied off to VDD. An n-tap ring in the same well guards the row.
-    base = y + 5.0
-    x = x0 + 6.0
-    for half, (drain, gate) in enumerate([("VDD", "VDD"), ("sense_n", "inp"), ("sense_p", "inn"),
-                                          ("sense_p", "inn"), ("sense_n", "inp"), ("VDD", "VDD")]):
-        fingers = 1 if drain == "VDD" else 8
-        x += mos("pmos", x, base, 5 * fingers, 0.5, fingers, drain, gate, "VDD" if drain == "VDD" else "tail") + 2.4
-    box("NWell", x0 + 0.3, base - 3.6, x + 2.0, base + 5.0 + 2.0)
-    ring(x0 + 0.6, base - 3.3, x + 1.7, base + 5.0 + 1.7, "n")
-    rise("VDD", x0 + 2.0, base + 5.0 + 1.4, "M1")
-    right = max(right, x + 2.0)
-    y = channel(base + 5.0 + 2.5)
-
-    # RESISTORS
-    base = y + 3.0
-    x = x0 + 3.0
+    # OTA CAPACITORS AND BIAS RESISTORS
+    x = x0 + 1.0
+    for plate, bottom in (("gate_fn", "VSS"), ("sense_n", "fn"), ("sense_p", "fp"), ("gate_fp", "VSS")):
+        x += capacitor(x, y + 3.0, 18.3, plate, bottom) + 4.0
+    base = y + 3.6
+    start = x
     for kind, l, bends, first, second in (("rhigh", 7.3, 1, "VDD", "pfold_mid"), ("rppd", 18.0, 1, "pfold_mid", "pfold_ref"),
-                                          ("rhigh", 8.1, 1, "boost_src", "boost_mid"), ("rppd", 28.2, 3, "boost_mid", "boost_ref"),
-                                          ("rppd", 20.2, 0, "sense_n", "fn"), ("rppd", 20.2, 0, "sense_p", "fp")):
+                                          ("rhigh", 8.1, 1, "boost_src", "boost_mid"), ("rppd", 28.2, 3, "boost_mid", "boost_ref")):
         x += resistor(kind, x, base, l, bends, first, second) + 3.0
-    substrate_row(x0 + 0.5, x, base - 0.6)
+    substrate_row(start - 2.5, x - 1.0, base - 0.6)
     right = max(right, x)
     y = channel(base + 30.0 + 1.5)
 
@@ -410,8 +412,9 @@ def draw(path):
     ports = {"VDD", "VSS", "MASS", "OUTP", "OUTN", "IB", "VCMI", "VCMO", "CONNECT", "RESET", "RESETN", "RESETE", "PH1", "PH2"}
     left, lines = spine(x0 - 3.0, ports)
     ring(left - 3.0, -4.0, right + 3.0, y + 2.0, "p")
-    box("M3", lines["VSS"] - 0.15, -3.9, lines["VSS"] + 0.15, 2.0)
-    stack(lines["VSS"], -3.7, "M1", "M3")
+    ground, low = lines["VSS"]
+    box("M3", ground - 0.15, -3.9, ground + 0.15, low)
+    stack(ground, -3.7, "M1", "M3")
     layout.write(path)
 
 
