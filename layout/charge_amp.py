@@ -229,7 +229,7 @@ def capacitor_array(x0, y0):
 
 # CHANNELS
 TRACK = 1.2
-channels = []  # (y of the first track, {net: track index}, x of each net's risers)
+channels = []  # (net, y of its track, x of its risers), once for each channel that the net is in
 
 
 def channel(y):
