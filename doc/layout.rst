@@ -76,7 +76,7 @@ The extracted netlist is flat and keeps every finger as its own transistor: 195 
 Results
 -------
 
-``signoff run signoff/charge_amp.toml`` at commit 5d8d17c gave SIGNOFF PASS in 1 min 57 s with ``-j 2`` on the loaded machine.
+``signoff run signoff/charge_amp.toml -j 2`` at commit ff381b3 gave SIGNOFF PASS in 2 min 3 s on the loaded machine.
 
 .. list-table::
    :header-rows: 1
