@@ -7,6 +7,8 @@ PYTHON_EXE ?= python3
 export PDK ?= ihp-sg13g2
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := build/gds/charge_amp.gds
+EXTRACTED := build/extracted/charge_amp.spice
+SIMNET := build/extracted/charge_amp_sim.spice
 
 .PHONY: sim cal forced crossings frames sign test pytest logic cosim layout pex vth check-corner check-seed clean
 
@@ -22,20 +24,20 @@ build/cosim/cal_ctrl.so: rtl/cal_ctrl.sv scripts/build_cosim.sh
 cosim: build/cosim/cal_ctrl.so
 
 # conversion at +16 g: density, prediction, error, power, trim code, swings, CPU per frame
-sim: check-corner cosim
+sim: check-corner cosim $(SIMNET)
 	signoff sim $(CONFIG) conv_p16 -D budget=signoff/budget-full.toml --corner $(CORNER) --out build/signoff/sim-$(CORNER)
 
 # calibration at +16 g on the two mismatch samples of draw SEED: trim code, offset before and after trim
-cal: check-corner check-seed cosim
+cal: check-corner check-seed cosim $(SIMNET)
 	signoff sim $(CONFIG) cal -D budget=signoff/budget-full.toml --corner $(CORNER) --samples 2 --seed $(SEED) --out build/signoff/cal-$(CORNER)-$(SEED)
 
 # conversion at -16 g with the logic levels forced (trim code 16, no search): density and CPU per frame
-forced: check-corner
+forced: check-corner $(SIMNET)
 	signoff sim $(CONFIG) conv_forced -D budget=signoff/budget-full.toml --corner $(CORNER) --out build/signoff/forced-$(CORNER)
 
 # each block's shortest bench once at the crossings of the supply, temperature and process ranges
 CROSSINGS := slow_cold_high fast_hot_low slow_mos_best_passives fast_mos_worst_passives
-crossings: cosim
+crossings: $(SIMNET)
 	@failed=0; for corner in $(CROSSINGS); do \
 	  case $$corner in slow*) temp=-40;; *) temp=85;; esac; \
 	  for bench in stage_ac stage_step loops startup sign; do \
@@ -45,11 +47,11 @@ crossings: cosim
 	done; echo "crossings: $$failed runs failed"; test $$failed -eq 0
 
 # ten whole-circuit frames from power-up: CPU seconds and Newton iterations per frame
-frames: check-corner cosim
+frames: check-corner cosim $(SIMNET)
 	signoff sim $(CONFIG) frames10 --corner $(CORNER) --out build/signoff/frames-$(CORNER)
 
 # int1's step in each chop state with the logic forced
-sign: check-corner
+sign: check-corner $(SIMNET)
 	signoff sim $(CONFIG) sign --corner $(CORNER) --out build/signoff/sign-$(CORNER)
 
 # the calibration logic's self-checking bench, as the sign-off configuration runs it
@@ -70,12 +72,17 @@ layout: $(GDS)
 	$(PYTHON_EXE) $(KLAYOUT_TECH)/tech/drc/run_drc.py --path $(GDS) --topcell charge_amp --run_dir build/drc \
 	  --mp 1 --run_mode flat --no_density
 
-# LVS against the schematic and capacitance-only extraction: build/extracted/charge_amp.spice
-pex: $(GDS)
+# LVS against the schematic and capacitance-only extraction, then the fingers merged for the readout's benches
+$(EXTRACTED): $(GDS) cells/charge_amp.spice cells/ota_fc.spice
 	signoff extract signoff/charge_amp.toml charge_amp
 
+$(SIMNET): $(EXTRACTED) layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $(EXTRACTED) $@
+
+pex: $(SIMNET)
+
 # every configuration, the drawn stage first; a failure in one still runs the other
-test: pytest cosim $(GDS)
+test: pytest cosim $(SIMNET)
 	@failed=0; for config in signoff/charge_amp.toml $(CONFIG); do signoff run $$config || failed=1; done; test $$failed -eq 0
 
 clean:
