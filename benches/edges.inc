@@ -1,5 +1,5 @@
 * BREAKPOINTS THROUGH THE SLOT GAP
-* Long runs only. Every 0.25 ns from 2 to 5 ns after each rising clock edge, where clkgen's gap
+* Long runs and offset. Every 0.25 ns from 2 to 5 ns after each rising clock edge, where clkgen's gap
 * delay switches t2 off its slow ramp. Conversion runs stopped there on a time step too small,
 * after a step of about 0.4 ns that crossed t2's whole swing.
 vmark_edge3 mark_edge3 0 pulse(0 1 {tslot/2+2n} 0.25n 0.25n 0.25n {tslot})

@@ -1,6 +1,7 @@
 offset: offset before trim, from int1's ramp with the trim code forced to 0 and then to 31
 .param accel=0
 .include fixture.inc
+.include edges.inc
 
 * TIMING
 * FRAME rises 3.5 slots after time zero; the integrator resets end 10 ns after FRAME edges 6 and 13
