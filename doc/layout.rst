@@ -71,7 +71,7 @@ The extraction finds more wiring than the estimates held, mostly in the channel 
      - 5
      - 92.7, beside the 320 um2 of gate of xm3 and xm4
 
-The extracted netlist is flat and keeps every finger as its own transistor: 195 MOS devices where the schematic has 36. Every bench that places both the converter and the DAC stage therefore evaluates about 320 more PSP devices at each Newton iteration than on the schematic.
+Magic's netlist is flat and keeps every finger as its own transistor: 195 MOS devices where the schematic has 36. Simulated as written, every bench that places both the converter and the DAC stage evaluates about 320 more PSP devices at each Newton iteration, and ``stage_ac`` took 2.2 times the CPU of the schematic. ``make pex`` therefore runs ``layout/merge_fingers.py`` after the extraction. It joins the fingers that share all four nets, the model and the length into one device with their ``ng`` and summed width and junction areas, joins MIM units on the same plates with ``m``, drops the dummies whose drain, gate and source are on one net, and keeps every wire capacitor. The readout's benches simulate that netlist (``extracted`` in ``signoff/readout.toml``): 53 devices in place of 229.
 
 Results
 -------
@@ -119,6 +119,8 @@ Readout's ``stage_ac`` was run at tt on the extracted cell (``signoff sim signof
      - 14 min 7 s
      - 6 min 18 s
 
-The wiring lowers the amplifying state's margin by about 3 deg and the holding state's by about 12 deg. Both stay well above the 60 deg row, and the gain is unchanged. At -40 C the amplifying state's DC output common mode is 26.5 mV from the transient's, against the bench's 30 mV bound. The benches that hold both stages take about 2.2 times the CPU on the extracted cell because of its finger-by-finger netlist.
+The wiring lowers the amplifying state's margin by about 3 deg and the holding state's by about 12 deg. Both stay well above the 60 deg row, and the gain is unchanged. At -40 C the amplifying state's DC output common mode is 26.5 mV from the transient's, against the bench's 30 mV bound.
+
+With the fingers merged (commit aa0f0dd, same command), ``stage_ac`` at tt read 77.5, 76.9 and 76.6 deg in the amplifying state at -40, 27 and 85 C, 80.4 to 81.4 deg in the holding state, and 77.0, 74.8 and 72.5 dB, for 6 min 28 s of CPU.
 
 The PNG is drawn from the GDS by ``layout/render.py`` (``KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/render.py build/gds/charge_amp.gds doc/charge_amp_layout.png``).
