@@ -14,3 +14,10 @@ Fix (partial)
   Device currents in the whole-circuit decks converge to 0.1 nA instead of 1 pA (``benches/fixture.inc``). Two conversion runs at tt with that change alone, on clkgen's first gap delay, ran for 85 minutes of CPU, well past every earlier stop, before they were stopped to free the machine. It did not hold: at commit a8f6052, conv_p16 stopped at 84.1 us, conv_zero at 114.4 us and conv_m16 at 266.0 us (84 frames into conversion, after a search that ended on code 16), the forced-logic run ``conv_forced`` at 37.5 us, and in the CI rehearsal of 1c5648e one of 24 offset samples (ff_hot, sample 8) at 1.10 us. Every one of these was again 3 ns after a rising clock edge.
 
   The long runs (conversion, calibration, ``conv_forced``, ``frames10``) now also take breakpoints every 0.25 ns from 2 to 5 ns after each rising clock edge (``benches/edges.inc``), so that no step can cross t2's swing. In the ``sign`` deck at tt they moved int1's steps by less than 0.005 mV (71.723 and 71.743 mV against 71.726 and 71.738 mV) and cost 17% more Newton iterations a frame (2,909 against 2,479). With them, the forced-logic run ``conv_forced`` (170 frames, commit 7a6ec99) finished at all three corners: at tt and ff_hot its density at -16 g was within 0.0051 and 0.0046 of the prediction, and at ss_cold the measurement refused the record for a comparator output at mid-rail in one frame. No run with the search has been made with them yet.
+
+  From commit b218208 the offset bench takes the same breakpoints, because its stopped ff_hot sample stopped 3 ns after a rising clock edge too.
+
+Why one bad step ends the run
+  The ff_hot sample that stopped at 1.10 us was rerun from its own deck with the clkgen nodes saved. The last step that ngspice accepted was 0.47 ns long, and across it t2 went from 0.04 to 0.75 V, t3 from 1.32 to 0.42 V, en from 0 to 0.83 V and PD from 0 to 0.46 V. Every later attempt failed, down to a step of 4e-20 s. In ngspice 45, a Newton solve that fails leaves its last iterate in the solution vector, and the step is retried from there at an eighth of the length. The built-in transistor models start each retry from voltages predicted from the accepted history, but the OSDI devices (PSP and the kit's resistors) evaluate at the stored iterate. So one solve that runs away is never recovered: each retry starts from the same voltages. ngspice also raises the iteration limit of a time point to at least 100, so ``itl4`` below that does nothing. With ``itl4 = 1000`` an offset run at ff_hot stopped at the same place.
+
+  A longer slot gap makes this worse, because the slow ramp of the gap delay lets the step grow before t2 switches. With the gap-delay NMOS at 0.15/3 um (8.1 to 11.1 ns of gap on a block bench over the three corners) and wire-load capacitors in clkgen, six of seven offset samples at ff_hot stopped 6 to 8 ns after a clock edge, and the three conversion runs at tt stopped at 10.4, 24.8 and 31.9 us. With ``itl4 = 1000`` five of six such samples still stopped. The gap delay went back to 0.5/2 um; the wire-load capacitors were kept, as estimates of the clkgen wiring.
