@@ -65,7 +65,7 @@ The project needs the sign-off command `signoff` on the machine, with ngspice, I
 - `make sim CORNER=tt` runs the whole circuit at +16 g (conv_p16): power-up, the trim search, then conversion. It prints the density, the prediction, the error, the mean power, the trim code, the integrator swings and the CPU cost per frame.
 - `make test` runs the measurement tests, builds the co-simulation library from the RTL and runs `signoff run signoff/readout.toml`.
 
-`make cal CORNER=ff_hot SEED=3` runs the calibration bench on the two mismatch samples of draw 3 (any positive seed), `make forced CORNER=...` runs the core converting at -16 g with the logic levels forced (trim code 16, no search), `make crossings` runs each block's shortest bench at four crossings of the supply, temperature and process ranges (`doc/crossings.rst`), `make frames CORNER=...` times ten whole-circuit frames, `make sign CORNER=...` prints int1's step in each chop state, `make logic` runs the logic bench, and `make vth` measures the sg13_lv threshold at ss_cold. A corner or seed that does not exist stops with a one-line error before any simulation starts.
+`make layout` draws the converter stage (`charge_amp`, the DAC stage is the same cell) with its KLayout script and runs the kit's DRC deck, and `make pex` runs LVS and the capacitance-only extraction and merges the extracted fingers into the netlist that the readout's benches simulate (`doc/layout.rst`). `make cal CORNER=ff_hot SEED=3` runs the calibration bench on the two mismatch samples of draw 3 (any positive seed), `make forced CORNER=...` runs the core converting at -16 g with the logic levels forced (trim code 16, no search), `make crossings` runs each block's shortest bench at four crossings of the supply, temperature and process ranges (`doc/crossings.rst`), `make frames CORNER=...` times ten whole-circuit frames, `make sign CORNER=...` prints int1's step in each chop state, `make logic` runs the logic bench, and `make vth` measures the sg13_lv threshold at ss_cold. A corner or seed that does not exist stops with a one-line error before any simulation starts.
 
 ## Simulation cost
 
@@ -96,4 +96,5 @@ At this cost the 348-frame conversion runs and the 247-frame calibration run tak
 | `tests/` | tests of the measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the sign-off configuration with four more corners, for `make crossings` outside CI |
-| `doc/` | design review, failure notes, the threshold measurement |
+| `layout/` | the converter stage's layout script, its PNG renderer and the finger merge for simulation |
+| `doc/` | design review, failure notes, the threshold measurement, the layout |
