@@ -63,7 +63,7 @@ Full runs outside CI (`make sim`, or `signoff sim ... -D budget=signoff/budget-f
 The project needs the sign-off command `signoff` on the machine, with ngspice, Icarus Verilog, Verilator and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 
 - `make sim CORNER=tt` runs the whole circuit at +16 g (conv_p16): power-up, the trim search, then conversion. It prints the density, the prediction, the error, the mean power, the trim code, the integrator swings and the CPU cost per frame.
-- `make test` runs the measurement tests, builds the co-simulation library from the RTL and runs `signoff run signoff/readout.toml`.
+- `make test` runs the measurement tests, builds the co-simulation library from the RTL, draws and extracts the converter stage, and runs `signoff run` on `signoff/charge_amp.toml` (the drawn stage alone) and then on `signoff/readout.toml`.
 
 `make layout` draws the converter stage (`charge_amp`, the DAC stage is the same cell) with its KLayout script and runs the kit's DRC deck, and `make pex` runs LVS and the capacitance-only extraction and merges the extracted fingers into the netlist that the readout's benches simulate (`doc/layout.rst`). `make cal CORNER=ff_hot SEED=3` runs the calibration bench on the two mismatch samples of draw 3 (any positive seed), `make forced CORNER=...` runs the core converting at -16 g with the logic levels forced (trim code 16, no search), `make crossings` runs each block's shortest bench at four crossings of the supply, temperature and process ranges (`doc/crossings.rst`), `make frames CORNER=...` times ten whole-circuit frames, `make sign CORNER=...` prints int1's step in each chop state, `make logic` runs the logic bench, and `make vth` measures the sg13_lv threshold at ss_cold. A corner or seed that does not exist stops with a one-line error before any simulation starts.
 
