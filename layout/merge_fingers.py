@@ -36,9 +36,9 @@ def merge(lines):
         if not words or not words[0].upper().startswith("X"):
             out.append(line)
             continue
-        at = max(i for i, w in enumerate(words) if "=" not in w)
-        model, nets = words[at], words[1:at]
-        params = parse_params(words[at + 1:])
+        at = next((i for i, w in enumerate(words) if "=" in w), len(words))
+        model, nets = words[at - 1], words[1:at - 1]
+        params = parse_params(words[at:])
 
         if model.startswith("sg13_") and len(nets) == 4:
             drain, gate, source, bulk = nets
