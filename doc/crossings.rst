@@ -45,7 +45,7 @@ Each block's shortest bench was run once outside CI at four corners that the loc
 Findings
 --------
 
-- At slow MOS, high supply and cold with the worst-case resistors, the bias falls to 8.2 uA a unit (13.1 uA at tt) and the converter stage's amplifier leaves its operating point in the amplifying state: 33.8 dB of open-loop gain, and settling to 0.1% takes 240 ns against 200 ns. This case is not mended yet and stands in ``signoff/pending`` (``crossing_slow_cold_high``).
+- At slow MOS, high supply and cold with the worst-case passives, the converter stage settles in 240 ns against 200 ns and the operating-point check of ``stage_ac`` fails in the amplifying state. The bias and the amplifier are not the cause. The bias units give 8.2 uA there against 8.0 uA at ss_cold, and the amplifier alone has 78.7 dB with every source in saturation. The PMOS that passes VREF1 to a stator has its well on VDD, so at 1.32 V it is in weak inversion and the stator is still rising when slot B ends (failure note "Stator switch weak at slow MOS and high supply"). This case is not mended yet and stands in ``signoff/pending`` (``crossing_slow_cold_high``).
 - At fast MOS, low supply and hot, int1's open-loop gain is 70.4 dB, just over its 70 dB row.
 - The slot gap is short at every crossing, as at the locked corners (``slot_gap`` in ``signoff/pending``).
 - The comparator and the logic have no bench of their own here: the comparator is held cleared in ``sign``, and ``cosim`` does not depend on the corner.
