@@ -21,3 +21,5 @@ Why one bad step ends the run
   The ff_hot sample that stopped at 1.10 us was rerun from its own deck with the clkgen nodes saved. The last step that ngspice accepted was 0.47 ns long, and across it t2 went from 0.04 to 0.75 V, t3 from 1.32 to 0.42 V, en from 0 to 0.83 V and PD from 0 to 0.46 V. Every later attempt failed, down to a step of 4e-20 s. In ngspice 45, a Newton solve that fails leaves its last iterate in the solution vector, and the step is retried from there at an eighth of the length. The built-in transistor models start each retry from voltages predicted from the accepted history, but the OSDI devices (PSP and the kit's resistors) evaluate at the stored iterate. So one solve that runs away is never recovered: each retry starts from the same voltages. ngspice also raises the iteration limit of a time point to at least 100, so ``itl4`` below that does nothing. With ``itl4 = 1000`` an offset run at ff_hot stopped at the same place.
 
   A longer slot gap makes this worse, because the slow ramp of the gap delay lets the step grow before t2 switches. With the gap-delay NMOS at 0.15/3 um (8.1 to 11.1 ns of gap on a block bench over the three corners) and wire-load capacitors in clkgen, six of seven offset samples at ff_hot stopped 6 to 8 ns after a clock edge, and the three conversion runs at tt stopped at 10.4, 24.8 and 31.9 us. With ``itl4 = 1000`` five of six such samples still stopped. The gap delay went back to 0.5/2 um; the wire-load capacitors were kept, as estimates of the clkgen wiring.
+
+  With the first gap delay back, the wire loads in clkgen and the drawn converter stage, runs also stopped after falling clock edges, where t1 rises through the gap delay's PMOS and t2 falls: conv_p16 at ss_cold (commit aa0f0dd) at 54.45 us, 2.6 ns after a falling edge, and offset sample 5 at ss_cold in the CI rehearsal of 605b3d3 at 18.32 us, 8.6 ns after one. The breakpoints of ``edges.inc`` follow rising edges only. The same breakpoints after falling edges are the next thing to try; they were not tried yet.
