@@ -22,4 +22,4 @@ Why one bad step ends the run
 
   A longer slot gap makes this worse, because the slow ramp of the gap delay lets the step grow before t2 switches. With the gap-delay NMOS at 0.15/3 um (8.1 to 11.1 ns of gap on a block bench over the three corners) and wire-load capacitors in clkgen, six of seven offset samples at ff_hot stopped 6 to 8 ns after a clock edge, and the three conversion runs at tt stopped at 10.4, 24.8 and 31.9 us. With ``itl4 = 1000`` five of six such samples still stopped. The gap delay went back to 0.5/2 um; the wire-load capacitors were kept, as estimates of the clkgen wiring.
 
-  With the first gap delay back, the wire loads in clkgen and the drawn converter stage, runs also stopped after falling clock edges, where t1 rises through the gap delay's PMOS and t2 falls: conv_p16 at ss_cold (commit aa0f0dd) at 54.45 us, 2.6 ns after a falling edge, and offset sample 5 at ss_cold in the CI rehearsal of 605b3d3 at 18.32 us, 8.6 ns after one. The breakpoints of ``edges.inc`` follow rising edges only. The same breakpoints after falling edges are the next thing to try; they were not tried yet.
+  With the first gap delay back, the wire loads in clkgen and the drawn converter stage, runs also stopped after falling clock edges: conv_p16 at ss_cold (commit aa0f0dd) at 54.45 us, 2.6 ns after a falling edge, and offset sample 5 at ss_cold in the CI rehearsal of 605b3d3 at 18.32 us, 8.6 ns after one. Where in the gap delay these two stopped was not looked at. The breakpoints of ``edges.inc`` follow rising edges only, and the same breakpoints after falling edges, where t1 rises through the gap delay's PMOS and t2 falls, are the next thing to try. They were not tried yet.
