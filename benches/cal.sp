@@ -1,7 +1,8 @@
 cal: trim search on a mismatched circuit, then the residual and +16 g ramps with the feedback stopped
 .param accel=16
 * TMODE 01 (pair, feedback off) after done, then 10 (sensor, feedback off)
-.param tm01={193*4*244.140625n} tm10={232*4*244.140625n}
+* The pair's 33-frame ramp starts about 7 frames after TMODE 01, so 10 comes 43 frames after it.
+.param tm01={193*4*244.140625n} tm10={236*4*244.140625n}
 vtm0 tmode0 0 pwl(0 0 {tm01} 0 {tm01+1n} {vdd} {tm10} {vdd} {tm10+1n} 0)
 vtm1 tmode1 0 pwl(0 0 {tm10} 0 {tm10+1n} {vdd})
 .include conv.inc
@@ -13,7 +14,7 @@ vtm1 tmode1 0 pwl(0 0 {tm10} 0 {tm10+1n} {vdd})
 .control
 set num_threads=1
 set xtrtol=7
-tran 61.03515625n 241u 0 30n
+tran 61.03515625n 245u 0 30n
 rusage all
 let frames_run = time[length(time)-1]/976.5625e-9
 echo frames_run = $&frames_run
