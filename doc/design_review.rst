@@ -182,3 +182,37 @@ Second review of the plan
      - The phase-margin bench loaded the converter with the sensor, pads and C1 together, a state that never occurs. While holding, C1 is joined and MASS is apart (beta 0.67, CL about 0.73 pF), and the loop is about 4.5 times faster.
      - ``stage_ac`` measures both real switch states, amplifying (MASS joined, C1 apart) and holding (MASS and the replica apart, C1 joined), and reports the lower phase margin.
      - ``stage_pm``; ``stage_ac`` prints ``pm_amp_deg`` and ``pm_hold_deg``.
+
+Drawn converter stage and crossings
+-----------------------------------
+
+These came up once the converter stage was drawn and the crossings were run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Block
+     - Failing case
+     - Fix
+     - Covered by
+   * - charge_amp layout
+     - Magic's netlist keeps every finger as its own transistor (195 MOS devices against 36), and ``stage_ac`` took 2.2 times the CPU of the schematic.
+     - ``layout/merge_fingers.py`` merges the parallel fingers and MIM units for the readout's benches (``doc/failures/extracted_fingers.rst``).
+     - ``tests/test_merge_fingers.py``; ``stage_ac`` at tt read within 0.6 deg of Magic's netlist.
+   * - stage_ac
+     - At -40 C the output common mode moves by up to 3.5 V for 1 mV on the held CMFB node. On the drawn stage at ss_cold, -40 C, the DC output came 30.07 mV from the transient's, against the check's 30 mV, so the row had no value.
+     - The held CMFB level is moved once by a secant step, at most 1 mV, to the transient's output common mode; a larger step is not taken and the check judges the untrimmed point.
+     - ``stage_ac`` prints the trim: 2 to 9 uV at every corner and temperature, with the common mode then within 0.2 mV.
+   * - stage_step, stage_psr
+     - On the drawn stage, ``stage_step`` at ff_hot, -40 C stopped on a time step too small 0.7 ns after a falling clock edge, and ``stage_psr`` at ff_hot twice at the same place and once on the power-up ramp at ss_cold.
+     - Breakpoints through the first 2 ns of both clock edges, and through the power-up ramp in ``stage_psr``.
+     - ``stage_settling`` and ``supply_rejection`` at every corner.
+   * - sense_drive
+     - At ss MOS, 1.32 V, -40 C the stator switch's well on VDD leaves it in weak inversion, and the stage settles in 240 ns (``doc/failures/stator_switch_well.rst``).
+     - Open: the well on VREF1 settles in 99.6 ns there; it waits for the ``stage_ac`` check above to be run with it at every corner.
+     - ``crossing_slow_cold_high`` in ``signoff/pending``; ``make crossings``.
+   * - cal bench
+     - TMODE changed to 10 on the last sample of the pair's 33-frame ramp, so the first calibration runs to finish had no residual figure.
+     - TMODE 10 four frames later, run to 245 us (``doc/failures/cal_tmode_window.rst``). Not rerun yet.
+     - ``cal_offset`` outside CI.

@@ -27,36 +27,40 @@ A ratiometric, charge-balanced capacitive readout for the accelerometer die of a
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn yet. Nothing here is signed off: the verdict is `SIGNOFF OPEN` while `signoff/pending` lists unmet rows. Unless a row says otherwise, the run is the CI rehearsal of commit 1c5648e (`bash .ci/run` in a fresh clone with the shared documents beside it, on a machine running four to five other simulations).
+The converter and DAC stages are simulated from the drawn converter stage (`charge_amp`), extracted with capacitance only and with its parallel fingers merged (`doc/layout.rst`); every other block from its schematic. Nothing here is signed off: the verdict is `SIGNOFF OPEN` while `signoff/pending` lists unmet rows. Unless a row says otherwise, the run is the CI rehearsal of commit 605b3d3 (`bash .ci/run` in a fresh clone with the shared documents beside it and an empty HOME, on a machine running five to seven other simulations). After that rehearsal, three stage benches were changed (see the rows that name a later commit) and rerun whole with `signoff sim` at their commits.
 
 | figure | value | run |
 |---|---|---|
-| converter stage phase margin, lower of the amplifying and holding states, 3 corners x 3 temperatures | 77.8 to 82.2 deg (row: at least 60) | stage_ac |
-| charge amplifier open-loop gain, same 9 runs | 70.8 to 77.5 dB (project row: at least 60) | stage_ac |
-| converter stage settling to 0.1% at +16 g, 9 runs | 64.1 to 166.6 ns, worst at ss_cold, -40 C (row: at most 200) | stage_step |
-| supply rejection, 20 mV VDD step, 8 samples a corner | 17.5 to 56.2 uV at tt; -51.7 to 140.5 uV at ss_cold (7 samples); -69.6 to -50.7 uV at ff_hot (6 samples); row: within 200 uV. Three runs stopped on a time step too small | stage_psr |
-| offset before trim, share of the trim half-range | 0.010 to 0.042 (tt, 8 samples), 0.014 to 0.048 (ss_cold, 8 samples), 0.005 to 0.038 (ff_hot, 6 of 8 samples); row: at most 0.8 | offset |
-| int1's step per frame at +16 g, feedback off, CHOP low / high | 71.73 / 71.74 mV at tt, 67.42 / 67.39 mV at ss_cold, 76.63 / 76.72 mV at ff_hot (planned 70.8) | sign |
-| non-overlap between slots at half supply, core's own loads | 1.62 ns at tt, 2.41 ns at ss_cold, 1.47 ns at ff_hot (project row: at least 5; pending) | sign |
+| converter stage phase margin, lower of the amplifying and holding states, 3 corners x 3 temperatures | 74.9 to 79.5 deg (row: at least 60) | stage_ac at commit 8b5a126 |
+| charge amplifier open-loop gain, same 9 runs | 71.3 to 77.5 dB (project row: at least 60) | stage_ac at commit 8b5a126 |
+| converter stage settling to 0.1% at +16 g, 9 runs | @STEP@ | stage_step at commit ac705a0 |
+| supply rejection, 20 mV VDD step, 8 samples a corner | @PSR@ | stage_psr at commit 37a71ab |
+| offset before trim, share of the trim half-range | 0.012 to 0.043 at tt (8 samples); 0.015 to 0.332 at ss_cold (7 samples; sample 2 reads 0.332, its code-0 ramp half as steep as the others', not explained; sample 5 stopped on a time step too small); 0.007 to 0.040 at ff_hot (8 samples); row: at most 0.8 | offset |
+| int1's step per frame at +16 g, feedback off, CHOP low / high | 71.50 / 71.55 mV at tt, 67.21 / 67.23 mV at ss_cold, 76.41 / 76.50 mV at ff_hot (planned 70.8) | sign |
+| non-overlap between slots at half supply, core's own loads | 2.06 ns at tt, 2.60 ns at ss_cold, 1.75 ns at ff_hot (project row: at least 5; pending) | sign |
 | int1 and int2 loop phase margin | 87.2 and 78.8 deg at tt, 93.5 and 84.3 deg at ss_cold, 83.2 and 76.1 deg at ff_hot | loops |
 | int1 open-loop gain in its integrating slot | 75.1 dB at tt, 76.4 dB at ss_cold, 73.8 dB at ff_hot (project row: at least 70) | loops |
 | worst CMFB loop phase margin | 76.1 deg at tt, 72.7 deg at ss_cold, 78.2 deg at ff_hot | loops |
-| bias start-up, worst of two ramps | 3.92 to 5.08 us over the three corners (row: at most 20) | startup |
+| bias start-up, worst of two ramps | 4.92 us at tt, 3.92 us at ss_cold, 5.08 us at ff_hot (row: at most 20); bias units 12.9, 7.9 and 19.0 uA | startup |
 | co-simulated search through the bridges and kit buffers | code 10, done 187 frames after release, at every corner | cosim |
 | logic bench | 0 failures | logic_tb |
-| conversion, power, calibration | no row figure: every full run with the search so far stopped on a time step too small 3 ns after a rising clock edge, and CI cuts these benches after 3 minutes. With forced logic (no search) and the long-run breakpoints, the core converted -16 g within 0.0051 of the prediction at tt and 0.0046 at ff_hot (see below) | `signoff/pending` |
+| drawn converter stage | 44,960 um2, 1,135 fF of wiring, DRC clean, LVS match, planted layout fault caught by LVS; amplifying-state phase margin of the cell alone 76.1, 76.3 and 75.6 deg at tt, ss_cold and ff_hot (project row amp_pm, at least 60); `SIGNOFF PASS` | `signoff run signoff/charge_amp.toml` |
+| conversion, power, calibration | no row figure in CI: these runs take two hours or more and CI cuts them after 3 minutes. Full runs outside CI are below | `signoff/pending` |
 
-Full runs outside CI (`make sim`, or `signoff sim ... -D budget=signoff/budget-full.toml`):
+Full runs outside CI (`make sim`, `make cal`, or `signoff sim ... -D budget=signoff/budget-full.toml`):
 
 | run | deck settings | result |
 |---|---|---|
+@CONV@| cal at tt, draw 1, both samples, commit aa0f0dd | as above | all 247 frames ran; both searches ended 187 frames after release (row: at most 192), on codes 14 and 16. The measurement then refused both records, because the bench changed TMODE on the last sample of the pair's ramp (`doc/failures/cal_tmode_window.rst`, fixed in commit 22c5950, not rerun), so there is no residual figure |
+| conv_p16 at ss_cold, commit aa0f0dd | as above | stopped on a time step too small at 54.45 us, 2.6 ns after a falling clock edge |
+| conv_p16 at ff_hot, commit aa0f0dd | as above | stopped by hand after 53 minutes of CPU to free the machine |
 | conv_zero, conv_m16, conv_p16 at tt, commit 7f5d3f0 | device currents to 1 pA | stopped at 58.7, 52.1 and 66.5 us |
 | conv_p16 and conv_zero at tt, commit a8f6052 | device currents to 0.1 nA | stopped at 84.1 and 114.4 us |
-| conv_m16 at tt, commit a8f6052 | device currents to 0.1 nA | search done at 182.5 us with trim code 16; stopped at 266.0 us, 84 frames into conversion. The bitstream mean over frames 33 to 83 after DONE, the part of the 128-frame window that was reached, is -0.451 against -0.448 predicted, uncorrected for int1's change (read from the partial record with `meas/frames.py`; not the row's measure) |
-| conv_forced at tt (forced logic, 169 frames), commit 6620077 | device currents to 0.1 nA | stopped at 37.5 us |
-| conv_forced at tt, commit 7a6ec99 (`make forced`) | 0.1 nA, breakpoints through the slot gap | finished: density -0.4432 against -0.4483 predicted at -16 g, error +0.0051; int1 -0.331 to 0.197 V, int2 -0.287 to 0.146 V; 2,794 iterations and 718 points a frame |
+| conv_m16 at tt, commit a8f6052 | device currents to 0.1 nA | search done at 182.5 us with trim code 16; stopped at 266.0 us, 84 frames into conversion. The bitstream mean over frames 33 to 83 after DONE was -0.451 against -0.448 predicted (read from the partial record with `meas/frames.py`; not the row's measure) |
+| conv_forced at tt, commit 7a6ec99 (`make forced`) | 0.1 nA, breakpoints through the slot gap | finished: density -0.4432 against -0.4483 predicted at -16 g, error +0.0051; 2,794 iterations and 718 points a frame |
 | conv_forced at ss_cold, commit 7a6ec99 | same | all 170 frames ran, but the measurement refused the record: BS read 0.54 V in the middle of slot C of frame 153, neither low nor high. Not explained yet |
-| conv_forced at ff_hot, commit 7a6ec99 (`make forced CORNER=ff_hot`) | 0.1 nA, breakpoints through the slot gap | finished: density -0.4437 against -0.4483 predicted at -16 g, error +0.0046 (row for the searched run: within 0.02); int1 -0.349 to 0.216 V, int2 -0.288 to 0.165 V; 2,605 iterations and 687 points a frame |
+| conv_forced at ff_hot, commit 7a6ec99 | same | finished: density -0.4437 against -0.4483 predicted at -16 g, error +0.0046 |
+| conv_zero, conv_m16, conv_p16 at tt with an 8 ns slot gap (commit 462109c, not kept) | same | stopped at 31.9, 10.4 and 24.8 us (`doc/failures/conversion_stops.rst`) |
 
 ## Commands
 
@@ -73,16 +77,17 @@ Every whole-circuit bench prints its CPU seconds, Newton iterations and accepted
 
 | run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| offset, 20 frames a sample, CI rehearsal of 1c5648e | 2,304 to 2,430 iterations, 519 to 534 points, 24 to 27 s | 2,356 to 2,414, 501 to 513, 27 to 29 s | 2,340 to 2,536, 501 to 506, 28 to 33 s |
-| sign, 9.2 frames, same run | 2,479 iterations, 572 points, 19.5 s | 2,441, 554, 19.2 s | 2,470, 549, 17.2 s |
+| offset, 20 frames a sample with the breakpoints of `edges.inc`, CI rehearsal of 605b3d3 | 2,683 to 2,800 iterations, 732 to 750 points, 37 to 39 s | 2,832 to 2,899, 720 to 735, 38 to 40 s | 2,606 to 2,672, 706 to 717, 35 to 38 s |
+| sign, 9.2 frames, same run | 2,561 iterations, 590 points, 35.1 s | 2,560, 576, 32.6 s | 2,345, 559, 34.8 s |
+| offset without `edges.inc`, CI rehearsal of 1c5648e (schematic stage, no clkgen wire loads) | 2,304 to 2,430 iterations, 519 to 534 points, 24 to 27 s | 2,356 to 2,414, 501 to 513, 27 to 29 s | 2,340 to 2,536, 501 to 506, 28 to 33 s |
 | sign with `benches/edges.inc` included (a scratch copy of the deck at commit 7a6ec99) | 2,909 iterations, 780 points | | |
 | first cut, conv_p16 deck of commit 44a0a3e cut to 10.5 frames, idle machine | 5,672 iterations, 1,378 points, 43.5 s | | |
 
 CPU seconds a frame depend on how many runs share the machine; the Newton iterations a frame do not, and they are the figure to compare.
 
-The transient settings of the whole-circuit decks are KLU, `set xtrtol=7` where XSPICE devices are present (they lower trtol to 1 otherwise), trapezoidal integration at reltol 2e-3 with chgtol 1e-15, device currents converging to 0.1 nA, a 30 ns step cap, breakpoints every 2 ns through the power-up ramp and every 0.25 ns through the first 2 ns of each rising clock edge. The long runs (conversion, calibration, `conv_forced`, `frames10`) add breakpoints every 0.25 ns from 2 to 5 ns after each rising edge, where the runs above stopped (`doc/failures/conversion_stops.rst`).
+The transient settings of the whole-circuit decks are KLU, `set xtrtol=7` where XSPICE devices are present (they lower trtol to 1 otherwise), trapezoidal integration at reltol 2e-3 with chgtol 1e-15, device currents converging to 0.1 nA, a 30 ns step cap, breakpoints every 2 ns through the power-up ramp and every 0.25 ns through the first 2 ns of each rising clock edge. The long runs (conversion, calibration, `conv_forced`, `frames10`) and `offset` add breakpoints every 0.25 ns from 2 to 5 ns after each rising edge, where earlier runs stopped (`doc/failures/conversion_stops.rst`). `stage_step` and `stage_psr` take breakpoints through the first 2 ns of both clock edges.
 
-At this cost the 348-frame conversion runs and the 247-frame calibration run take two hours or more each, so CI cuts them after 3 minutes (`signoff/budget-ci.toml`) and their rows stay in `signoff/pending`; `make sim`, `make cal` and `make forced` raise the time-out with `signoff/budget-full.toml`. Every other bench runs whole in CI. The CI rehearsal of 1c5648e took 4,465 s of wall time and 24,520 s of CPU on 8 cores, with four to five other simulations sharing the machine.
+At this cost the 348-frame conversion runs and the 247-frame calibration run take two hours or more each, so CI cuts them after 3 minutes (`signoff/budget-ci.toml`) and their rows stay in `signoff/pending`; `make sim`, `make cal` and `make forced` raise the time-out with `signoff/budget-full.toml`. Every other bench runs whole in CI. The CI rehearsal of 605b3d3 took 6,228 s of wall time and 28,316 s of CPU on 8 cores, with five to seven other simulations sharing the machine; The project's CI took 3,661 s for commit 24527fe, whose benches had used 24,520 s of CPU in the rehearsal of 1c5648e. Scaled by CPU, this commit's CI would take about 71 minutes, before the breakpoints added to `stage_step` and `stage_psr` after the rehearsal; that is an estimate, not a measured run.
 
 ## Layout of the repository
 
