@@ -210,7 +210,7 @@ These came up once the converter stage was drawn and the crossings were run.
      - ``stage_settling`` and ``supply_rejection`` at every corner.
    * - sense_drive
      - At ss MOS, 1.32 V, -40 C the stator switch's well on VDD leaves it in weak inversion, and the stage settles in 240 ns (``doc/failures/stator_switch_well.rst``).
-     - Open: the well on VREF1 settles in 99.6 ns there; it waits for the ``stage_ac`` check above to be run with it at every corner.
+     - Open: the well on VREF1 settles in 99.6 ns there. It moves every whole-circuit bench and was not run through them yet.
      - ``crossing_slow_cold_high`` in ``signoff/pending``; ``make crossings``.
    * - cal bench
      - TMODE changed to 10 on the last sample of the pair's 33-frame ramp, so the first calibration runs to finish had no residual figure.
