@@ -34,7 +34,7 @@ The converter and DAC stages are simulated from the drawn converter stage (`char
 | converter stage phase margin, lower of the amplifying and holding states, 3 corners x 3 temperatures | 74.9 to 79.5 deg (row: at least 60) | stage_ac at commit 8b5a126 |
 | charge amplifier open-loop gain, same 9 runs | 71.3 to 77.5 dB (project row: at least 60) | stage_ac at commit 8b5a126 |
 | converter stage settling to 0.1% at +16 g, 9 runs | 79.6 to 97.3 ns at tt, 101.0 to 167.0 ns at ss_cold (worst at -40 C), 67.6 to 77.1 ns at ff_hot (row: at most 200) | stage_step at commit ac705a0 |
-| supply rejection, 20 mV VDD step, 8 samples a corner | @PSR@ | stage_psr at commit 37a71ab |
+| supply rejection, 20 mV VDD step, 8 samples a corner | -27.2 to 64.1 uV at tt, -111.3 to 170.4 uV at ss_cold, -101.1 to -64.5 uV at ff_hot, every sample finished (row: within 200 uV) | stage_psr at commit 37a71ab |
 | offset before trim, share of the trim half-range | 0.012 to 0.043 at tt (8 samples); 0.015 to 0.332 at ss_cold (7 samples; sample 2 reads 0.332, its code-0 ramp half as steep as the others', not explained; sample 5 stopped on a time step too small); 0.007 to 0.040 at ff_hot (8 samples); row: at most 0.8 | offset |
 | int1's step per frame at +16 g, feedback off, CHOP low / high | 71.50 / 71.55 mV at tt, 67.21 / 67.23 mV at ss_cold, 76.41 / 76.50 mV at ff_hot (planned 70.8) | sign |
 | non-overlap between slots at half supply, core's own loads | 2.06 ns at tt, 2.60 ns at ss_cold, 1.75 ns at ff_hot (project row: at least 5; pending) | sign |
