@@ -23,3 +23,5 @@ Why one bad step ends the run
   A longer slot gap makes this worse, because the slow ramp of the gap delay lets the step grow before t2 switches. With the gap-delay NMOS at 0.15/3 um (8.1 to 11.1 ns of gap on a block bench over the three corners) and wire-load capacitors in clkgen, six of seven offset samples at ff_hot stopped 6 to 8 ns after a clock edge, and the three conversion runs at tt stopped at 10.4, 24.8 and 31.9 us. With ``itl4 = 1000`` five of six such samples still stopped. The gap delay went back to 0.5/2 um; the wire-load capacitors were kept, as estimates of the clkgen wiring.
 
   With the first gap delay back, the wire loads in clkgen and the drawn converter stage, runs also stopped after falling clock edges: conv_p16 at ss_cold (commit aa0f0dd) at 54.45 us, 2.6 ns after a falling edge, and offset sample 5 at ss_cold in the CI rehearsal of 605b3d3 at 18.32 us, 8.6 ns after one. Where in the gap delay these two stopped was not looked at. The breakpoints of ``edges.inc`` follow rising edges only, and the same breakpoints after falling edges, where t1 rises through the gap delay's PMOS and t2 falls, are the next thing to try. They were not tried yet.
+
+  The stage benches met the same thing on the drawn stage in the CI rehearsal of 605b3d3: ``stage_step`` at ff_hot, -40 C and two ``stage_psr`` samples at ff_hot stopped 0.7 ns after a falling clock edge, and one ``stage_psr`` sample at ss_cold on the power-up ramp. With breakpoints every 0.25 ns through the first 2 ns of both clock edges, and every 2 ns through the power-up ramp in ``stage_psr``, all 9 ``stage_step`` runs (commit ac705a0) and all 24 ``stage_psr`` runs (commit 37a71ab) finished, each ``signoff sim`` at three corners.
