@@ -45,15 +45,18 @@ The converter and DAC stages are simulated from the drawn converter stage (`char
 | co-simulated search through the bridges and kit buffers | code 10, done 187 frames after release, at every corner | cosim |
 | logic bench | 0 failures | logic_tb |
 | drawn converter stage | 44,960 um2, 1,135 fF of wiring, DRC clean, LVS match, planted layout fault caught by LVS; amplifying-state phase margin of the cell alone 76.1, 76.3 and 75.6 deg at tt, ss_cold and ff_hot (project row amp_pm, at least 60); `SIGNOFF PASS` | `signoff run signoff/charge_amp.toml` |
-| conversion, power, calibration | no row figure in CI: these runs take two hours or more and CI cuts them after 3 minutes. Full runs outside CI are below | `signoff/pending` |
+| conversion, power, calibration | no row figure in CI: these runs take two hours or more and CI cuts them after 3 minutes. Outside CI, the conversion rows at 0 g and -16 g are met at tt with the search on the drawn stage (below) | `signoff/pending` |
 
 Full runs outside CI (`make sim`, `make cal`, or `signoff sim ... -D budget=signoff/budget-full.toml`):
 
 | run | deck settings | result |
 |---|---|---|
-@CONV@| cal at tt, draw 1, both samples, commit aa0f0dd | as above | all 247 frames ran; both searches ended 187 frames after release (row: at most 192), on codes 14 and 16. The measurement then refused both records, because the bench changed TMODE on the last sample of the pair's ramp (`doc/failures/cal_tmode_window.rst`, fixed in commit 22c5950, not rerun), so there is no residual figure |
-| conv_p16 at ss_cold, commit aa0f0dd | as above | stopped on a time step too small at 54.45 us, 2.6 ns after a falling clock edge |
-| conv_p16 at ff_hot, commit aa0f0dd | as above | stopped by hand after 53 minutes of CPU to free the machine |
+| conv_zero at tt, commit aa0f0dd (drawn stage, clkgen wire loads) | 0.1 nA, breakpoints through the slot gap | finished, 366 frames with the search: density +0.0055 against 0 (row: within 0.02, met), trim code 16, mean power 0.730 mW, int1 -0.242 to 0.245 V, int2 -0.193 to 0.191 V; 2,702 iterations and 718 points a frame |
+| conv_m16 at tt, commit aa0f0dd | same | finished: density -0.4448 against -0.4483 predicted, error +0.0035 (row: within 0.02, met), trim code 16, mean power 0.730 mW, int1 -0.335 to 0.201 V, int2 -0.289 to 0.178 V; 2,704 iterations and 718 points a frame |
+| conv_p16 at tt, commit aa0f0dd | same | stopped by hand after 107 minutes of CPU, with no time-step stop, so that the other two could finish in time |
+| cal at tt, draw 1, both samples, commit aa0f0dd | same | all 247 frames ran; both searches ended 187 frames after release (row: at most 192), on codes 14 and 16. The measurement then refused both records, because the bench changed TMODE on the last sample of the pair's ramp (`doc/failures/cal_tmode_window.rst`, fixed in commit 22c5950, not rerun), so there is no residual figure |
+| conv_p16 at ss_cold, commit aa0f0dd | same | stopped on a time step too small at 54.45 us, 2.6 ns after a falling clock edge |
+| conv_p16 at ff_hot, commit aa0f0dd | same | stopped by hand after 53 minutes of CPU to free the machine |
 | conv_zero, conv_m16, conv_p16 at tt, commit 7f5d3f0 | device currents to 1 pA | stopped at 58.7, 52.1 and 66.5 us |
 | conv_p16 and conv_zero at tt, commit a8f6052 | device currents to 0.1 nA | stopped at 84.1 and 114.4 us |
 | conv_m16 at tt, commit a8f6052 | device currents to 0.1 nA | search done at 182.5 us with trim code 16; stopped at 266.0 us, 84 frames into conversion. The bitstream mean over frames 33 to 83 after DONE was -0.451 against -0.448 predicted (read from the partial record with `meas/frames.py`; not the row's measure) |
@@ -83,7 +86,7 @@ Every whole-circuit bench prints its CPU seconds, Newton iterations and accepted
 | sign with `benches/edges.inc` included (a scratch copy of the deck at commit 7a6ec99) | 2,909 iterations, 780 points | | |
 | first cut, conv_p16 deck of commit 44a0a3e cut to 10.5 frames, idle machine | 5,672 iterations, 1,378 points, 43.5 s | | |
 
-CPU seconds a frame depend on how many runs share the machine; the Newton iterations a frame do not, and they are the figure to compare.
+The seconds a frame are ngspice's "Total analysis time", which on this machine follows wall time, not CPU: conv_zero at tt reported 11,416 s while `ps` counted about 7,800 s of CPU for it on a machine shared with up to 18 runs. They equal CPU only on an idle core. The Newton iterations a frame do not depend on the load, and they are the figure to compare.
 
 The transient settings of the whole-circuit decks are KLU, `set xtrtol=7` where XSPICE devices are present (they lower trtol to 1 otherwise), trapezoidal integration at reltol 2e-3 with chgtol 1e-15, device currents converging to 0.1 nA, a 30 ns step cap, breakpoints every 2 ns through the power-up ramp and every 0.25 ns through the first 2 ns of each rising clock edge. The long runs (conversion, calibration, `conv_forced`, `frames10`) and `offset` add breakpoints every 0.25 ns from 2 to 5 ns after each rising edge, where earlier runs stopped (`doc/failures/conversion_stops.rst`). `stage_step` and `stage_psr` take breakpoints through the first 2 ns of both clock edges.
 
