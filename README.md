@@ -76,7 +76,7 @@ The project needs the sign-off command `signoff` on the machine, with ngspice, I
 
 ## Simulation cost
 
-Every whole-circuit bench prints its CPU seconds, Newton iterations and accepted time points per frame from ngspice's own counts (`meas/cost.py` reads `rusage all`). The budget is 6 s a frame on one idle core, and it is not met (`frame_budget` in `signoff/pending`, attempts in `doc/failures/frame_cost.rst`).
+Every whole-circuit bench prints its analysis seconds, Newton iterations and accepted time points per frame from ngspice's own counts (`meas/cost.py` reads `rusage all`). The budget is 6 s a frame on one idle core, and it is not met (`frame_budget` in `signoff/pending`, attempts in `doc/failures/frame_cost.rst`).
 
 | run | tt | ss_cold | ff_hot |
 |---|---|---|---|
