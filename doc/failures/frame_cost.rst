@@ -21,3 +21,5 @@ Fix
   The budget is not met. The offset bench, the only whole-circuit bench with samples that finishes in CI, read 48 s a frame and 2,391 iterations a frame at tt in a CI rehearsal on a machine running 13 processes on 8 cores. The cut that is left is the number of events at each clock edge: with ideal slot phases the rest of the circuit needs half the iterations.
 
   Since then, the charge tolerance of the whole-circuit decks went from 1 fC to 0.1 fC so that runs finish (``step_across_logic.rst``). It costs about 24% more Newton iterations a frame: 3,322 against 2,676 in the ``sign`` deck at tt, 720 time points a frame against 588. One lead for the next attempt: ngspice starts the step after each breakpoint at a tenth of the distance to the next one, so the 0.25 ns breakpoints through each rising clock edge cost about four points each. A small deck with breakpoints every 0.25 ns over 6 ns of each edge took 224 points in two such windows.
+
+  The seconds a frame that the benches print come from ngspice's "Total analysis time", and on this machine that follows wall time rather than CPU: the conv_zero run at tt (commit aa0f0dd) reported 11,416 s while ``ps`` counted about 7,800 s of CPU for the process, on a machine shared with up to 18 runs. Only the Newton iterations and time points a frame compare across loads. Its full run cost 2,702 iterations and 718 points a frame.
