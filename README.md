@@ -54,7 +54,7 @@ Full runs outside CI (`make sim`, `make cal`, or `signoff sim ... -D budget=sign
 | conv_zero at tt, commit aa0f0dd (drawn stage, clkgen wire loads) | 0.1 nA, breakpoints through the slot gap | finished, 366 frames with the search: density +0.0055 against 0 (row: within 0.02, met), trim code 16, mean power 0.730 mW, int1 -0.242 to 0.245 V, int2 -0.193 to 0.191 V; 2,702 iterations and 718 points a frame |
 | conv_m16 at tt, commit aa0f0dd | same | finished: density -0.4448 against -0.4483 predicted, error +0.0035 (row: within 0.02, met), trim code 16, mean power 0.730 mW, int1 -0.335 to 0.201 V, int2 -0.289 to 0.178 V; 2,704 iterations and 718 points a frame |
 | conv_p16 at tt, commit aa0f0dd | same | stopped by hand after 107 minutes of CPU, with no time-step stop, so that the other two could finish in time |
-| cal at tt, draw 1, both samples, commit aa0f0dd | same | all 247 frames ran; both searches ended 187 frames after release (row: at most 192), on codes 14 and 16. The measurement then refused both records, because the bench changed TMODE on the last sample of the pair's ramp (`doc/failures/cal_tmode_window.rst`, fixed in commit 22c5950, not rerun), so there is no residual figure |
+| cal at tt, draw 1, both samples, commit aa0f0dd | same | the whole 241 us run finished; both searches ended 187 frames after release (row: at most 192), on codes 14 and 16. The measurement then refused both records, because the bench changed TMODE on the last sample of the pair's ramp (`doc/failures/cal_tmode_window.rst`, fixed in commit 22c5950, not rerun), so there is no residual figure |
 | conv_p16 at ss_cold, commit aa0f0dd | same | stopped on a time step too small at 54.45 us, 2.6 ns after a falling clock edge |
 | conv_p16 at ff_hot, commit aa0f0dd | same | stopped by hand after 53 minutes of CPU to free the machine |
 | conv_zero, conv_m16, conv_p16 at tt, commit 7f5d3f0 | device currents to 1 pA | stopped at 58.7, 52.1 and 66.5 us |
