@@ -19,15 +19,11 @@ cpad_clk clk 0 10p
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
 xclk vdd vss clk rst_n pa pan pae pb pbn pc pcn pce pd pdn ph1 ph1n ph2 ph2n ph2e chop chopn frame clkgen
 cw_pd pd 0 20f
-* Breakpoints every 2 ns through the power-up ramp and every 0.25 ns through the first 2 ns of
-* each clock edge. On the drawn stage, runs without them stopped on a time step too small on the
-* ramp at ss_cold and 0.7 ns after falling edges at ff_hot.
+* Breakpoints every 2 ns through the power-up ramp. Without them a run at ss_cold on the drawn
+* stage stopped on a time step too small on the ramp.
 vmark mark 0 pulse(0 1 0 2n 2n 2n 8n 38)
 rmark mark 0 1k
-vmark_rise mark_rise 0 pulse(0 1 {tslot/2} 0.25n 0.25n 0.25n {tslot/2})
-rmark_rise mark_rise 0 1k
-vmark_late mark_late 0 pulse(0 1 {tslot/2+1n} 0.25n 0.25n 0.25n {tslot/2})
-rmark_late mark_late 0 1k
+.include clock_edges.inc
 
 * FIRST INTEGRATOR HELD
 vintrst intrst vdd 0

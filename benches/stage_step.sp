@@ -14,12 +14,7 @@ cpad_clk clk 0 10p
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
 xclk vdd vss clk rst_n pa pan pae pb pbn pc pcn pce pd pdn ph1 ph1n ph2 ph2n ph2e chop chopn frame clkgen
 cw_pd pd 0 20f
-* Breakpoints every 0.25 ns through the first 2 ns of each clock edge. On the drawn stage the
-* run at ff_hot, -40 C stopped on a time step too small 0.7 ns after a falling edge without them.
-vmark_rise mark_rise 0 pulse(0 1 {tslot/2} 0.25n 0.25n 0.25n {tslot/2})
-rmark_rise mark_rise 0 1k
-vmark_late mark_late 0 pulse(0 1 {tslot/2+1n} 0.25n 0.25n 0.25n {tslot/2})
-rmark_late mark_late 0 1k
+.include clock_edges.inc
 
 * FIRST INTEGRATOR HELD
 * int1 stays in reset, so its summing nodes sit at VCMI and it cannot clip with the bit held
