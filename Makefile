@@ -81,9 +81,12 @@ $(SIMNET): $(EXTRACTED) layout/merge_fingers.py
 
 pex: $(SIMNET)
 
-# every configuration, the drawn stage first; a failure in one still runs the other
+# both configurations side by side: the drawn stage's checks run mostly on one core while the
+# readout's benches fill the others; its report follows the readout's, and a failure in one still runs the other
 test: pytest cosim $(SIMNET)
-	@failed=0; for config in signoff/charge_amp.toml $(CONFIG); do signoff run $$config || failed=1; done; test $$failed -eq 0
+	@signoff run signoff/charge_amp.toml > build/charge_amp.log 2>&1 & amp=$$!; \
+	failed=0; signoff run $(CONFIG) || failed=1; \
+	wait $$amp || failed=1; cat build/charge_amp.log; test $$failed -eq 0
 
 clean:
 	rm -rf build

@@ -55,9 +55,11 @@ xr3 g0 g1 r3 VDD sg13_lv_pmos w=1.5u l=0.13u
 xr4 r3 G2 r4 VDD sg13_lv_pmos w=1.5u l=0.13u
 xr6 r4 GAP VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 * stator and pad: about 2.1 pF. An NMOS beside the PMOS would carry nothing at ss_cold
-* (0.48 V of gate drive at VREF1), so the PMOS alone passes VREF1: 26 to 3.9 kOhm over the stator's rise
-* at ss_cold. Its well on VDD raises its threshold with the supply: at 1.32 V and -40 C it is in weak inversion.
-xs1p OUT g1b VREF1 VDD sg13_lv_pmos w=20u l=0.13u ng=4
+* (0.48 V of gate drive at VREF1), so the PMOS alone passes VREF1. Its well is on VREF1, its own
+* source: on VDD the well raised its threshold with the supply (weak inversion at ss, 1.32 V, -40 C).
+* On VREF1 it is 7.5 to 1.2 kOhm over the stator's rise at ss_cold; the stator never rises far
+* enough above VREF1 to open its drain junction to the well.
+xs1p OUT g1b VREF1 VREF1 sg13_lv_pmos w=20u l=0.13u ng=4
 xs2 OUT G2 VREF2 VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xs0 OUT g0 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 .ends sense_drive_leg
@@ -70,7 +72,8 @@ xn3 n2 CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xp1 gb PH1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xp2 gb LEVEL VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xp3 gb CAL VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* 500 fF plate: a PMOS alone, 131 to 20 kOhm over the plate's rise at ss_cold
-xs1p OUT gb VREF1 VDD sg13_lv_pmos w=4u l=0.13u
+* 500 fF plate: a PMOS alone, well on its source VREF1 for the same reason as the stator switch
+* (on VDD it was 131 to 20 kOhm over the plate's rise at ss, 1.08 V, -40 C, and 283 to 43 kOhm at 1.32 V)
+xs1p OUT gb VREF1 VREF1 sg13_lv_pmos w=4u l=0.13u
 xs0 OUT gb VSS VSS sg13_lv_nmos w=2u l=0.13u
 .ends sense_drive_cal
