@@ -9,15 +9,19 @@ xi2n ck clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xi2p ck clkb VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * GAP
-* en is low from each rising clock edge until the delayed, squared-up inverse of CLK falls, about 5 ns later.
-* Slow ramps never reach a clock pin: they ring through the threshold and clock the counter twice.
-xd1n t1 ck VSS VSS sg13_lv_nmos w=0.5u l=2u
-xd1p t1 ck VDD VDD sg13_lv_pmos w=1u l=2u
-xc1 t1 VSS cap_cmim w=7.3u l=7.3u  $ 80 fF
-xd2n t2 t1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xd2p t2 t1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xd3n t3 t2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xd3p t3 t2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+* en is low from each rising clock edge until the delayed inverse of CLK, t3, falls. The delay is six
+* long-channel inverters, each loaded by its own 37 fF, so that every node in the chain ramps in about
+* 1 ns and no slow ramp drives a fast gate: 5.9, 6.8 and 8.3 ns from ck to t3 at ff 85 C 1.32 V,
+* tt and ss -40 C 1.08 V on a block deck. Slow ramps never reach a clock pin: they ring through
+* the threshold and clock the counter twice.
+xg1 ck g1 VDD VSS clkgen_delay
+xg2 g1 g2 VDD VSS clkgen_delay
+xg3 g2 g3 VDD VSS clkgen_delay
+xg4 g3 g4 VDD VSS clkgen_delay
+xg5 g4 g5 VDD VSS clkgen_delay
+xg6 g5 g6 VDD VSS clkgen_delay
+xd3n t3 g6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xd3p t3 g6 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xen1 en ck en1 VSS sg13_lv_nmos w=0.5u l=0.13u
 xen2 en1 t3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xen3 en ck VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -114,7 +118,6 @@ xo8 FRAME fr VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * WIRE LOADS
 * estimated from the floorplan: en and the counter outputs run to every slot decoder
 cw_ck ck VSS 5f
-cw_t2 t2 VSS 2f
 cw_t3 t3 VSS 2f
 cw_en en VSS 10f
 cw_q0 q0 VSS 5f
@@ -130,3 +133,10 @@ cw_ph2b ph2b VSS 2f
 cw_chop chop VSS 2f
 cw_fr fr VSS 2f
 .ends clkgen
+
+* One stage of the gap delay: L = 0.6 um and 37 fF set about 1 ns a stage at ff 85 C
+.subckt clkgen_delay A Y VDD VSS
+xn Y A VSS VSS sg13_lv_nmos w=0.3u l=0.6u
+xp Y A VDD VDD sg13_lv_pmos w=0.6u l=0.6u
+xc Y VSS cap_cmim w=5u l=5u  $ 37 fF
+.ends clkgen_delay

@@ -210,8 +210,8 @@ These came up once the converter stage was drawn and the crossings were run.
      - ``stage_settling`` and ``supply_rejection`` at every corner.
    * - sense_drive
      - At ss MOS, 1.32 V, -40 C the stator switch's well on VDD leaves it in weak inversion, and the stage settles in 240 ns (``doc/failures/stator_switch_well.rst``).
-     - Open: the well on VREF1 settles in 99.6 ns there. It moves every whole-circuit bench and was not run through them yet.
-     - ``crossing_slow_cold_high`` in ``signoff/pending``; ``make crossings``.
+     - The wells of both VREF1 switches (stator and calibration plate) are on VREF1: 100.8 ns and 77.6 deg / 78.6 dB at that crossing.
+     - ``make crossings`` (``doc/crossings.rst``); ``stage_settling`` and ``stage_pm`` at every corner.
    * - cal bench
      - TMODE changed to 10 on the last sample of the pair's 33-frame ramp, so the first calibration runs to finish had no residual figure.
      - TMODE 10 four frames later, run to 245 us (``doc/failures/cal_tmode_window.rst``). Not rerun yet.

@@ -25,3 +25,7 @@ Why one bad step ends the run
   With the first gap delay back, the wire loads in clkgen and the drawn converter stage, runs also stopped after falling clock edges: conv_p16 at ss_cold (commit aa0f0dd) at 54.45 us, 2.6 ns after a falling edge, and offset sample 5 at ss_cold in the CI rehearsal of 605b3d3 at 18.32 us, 8.6 ns after one. Where in the gap delay these two stopped was not looked at. The breakpoints of ``edges.inc`` follow rising edges only, and the same breakpoints after falling edges, where t1 rises through the gap delay's PMOS and t2 falls, are the next thing to try. They were not tried yet.
 
   The stage benches met the same thing on the drawn stage in the CI rehearsal of 605b3d3: ``stage_step`` at ff_hot, -40 C and two ``stage_psr`` samples at ff_hot stopped 0.7 ns after a falling clock edge, and one ``stage_psr`` sample at ss_cold on the power-up ramp. With breakpoints every 0.25 ns through the first 2 ns of both clock edges, and every 2 ns through the power-up ramp in ``stage_psr``, all 9 ``stage_step`` runs (commit ac705a0) and all 24 ``stage_psr`` runs (commit 37a71ab) finished, each ``signoff sim`` at three corners.
+
+  From commit 823d9d6 the long runs take breakpoints through the first 2 ns of falling clock edges too (``frames10`` at tt: 2,979 Newton iterations a frame against 2,787 without them; 3,388 with 2 to 5 ns after falling edges as well). The conversion and calibration runs of that commit are in README.
+
+  The slot gap is now made by a chain of six long-channel inverters, each on its own 37 fF, so that no slow ramp drives a fast gate (``slot_gap.rst``). The long runs take breakpoints every 0.25 ns from 2 to 10 ns after each rising edge, through the chain and the end of the gap, and through the first 2 ns of each falling edge. ``offset`` takes only the rising-edge breakpoints of ``fixture.inc``: four samples at ff_hot finished that way, one of them with a single wrong step (``slot_gap.rst``).

@@ -36,7 +36,7 @@ Cause
   ``stage_ac`` reads the summing nodes 3 ns before the end of slot B and holds them at those levels for its operating point. They were 1.2 mV apart while the loop followed the stator, and the amplifier's 78 dB then drives its output to -0.98 V differential, where the gain is 33.8 dB. The amplifier itself is in saturation at this corner. ``benches/char/ota_op.sp`` gives 78.7 dB, a 33.0 uA tail, 87 mV of margin on the sinks and 71 mV on the boost PMOS.
 
 Fix
-  Not made yet. With the well of ``xs1p`` in both legs on VREF1, the threshold no longer depends on the supply. A stator rises at most a few millivolts above VREF1, so its drain junction to that well stays off. The schematic runs below were made with that change alone.
+  Both PMOS that pass VREF1, the stator switch ``xs1p`` of ``sense_drive_leg`` and the plate switch of ``sense_drive_cal``, have their wells on VREF1 (commit 823d9d6). The threshold no longer depends on the supply. A stator or plate rises at most a few millivolts above VREF1, so its drain junction to that well stays off. The first table's runs below were made with the stator switch's change alone, before the commit:
 
   .. list-table::
      :header-rows: 1
@@ -72,6 +72,20 @@ Fix
        - 78.6 deg / 68.5 dB
        - 78.6 deg / 68.5 dB
 
-  The change cannot go in while the operating-point check of ``stage_ac`` stays as it is. With the CMFB node held at its transient level, the output common mode moves by 3.5 V for 1 mV on that node at ss, 1.32 V, -40 C. The check's 30 mV window thus spans about 9 uV on the CMFB node, which a transient at reltol 1e-3 does not resolve. At ss_cold the unchanged circuit already reads 29.1 mV.
+  The common-mode failures in the last column came from the operating-point check of ``stage_ac``, not from the circuit. With the CMFB node held at its transient level, the output common mode moves by 3.5 V for 1 mV on that node at ss, 1.32 V, -40 C, so the check's 30 mV window spans about 9 uV on the CMFB node, which a transient at reltol 1e-3 does not resolve. ``stage_ac`` now trims the held level by one secant step of at most 1 mV before the check (design review, drawn converter stage). With both wells on VREF1 and that check, on the drawn stage (``signoff sim``, the committed change):
 
-  The calibration plate driver (``sense_drive_cal``) has its PMOS well on VDD as well. At ss and -40 C it is 131 kOhm with the plate at 0 V and 20 kOhm at 0.59 V on a 1.08 V supply, and 283 and 43 kOhm on 1.32 V.
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - stage_step (ns)
+       - stage_ac pm / gain
+     * - ss, 1.32 V, -40 C, worst (``crossings/crossings.toml``)
+       - 100.8
+       - 77.6 deg / 78.6 dB
+     * - ss_cold at -40, 27 and 85 C
+       - 106.3, 96.4, 91.0
+       - 78.3 to 79.4 deg / 71.3 to 76.2 dB
+
+  ``sign`` at tt and ss_cold read the same steps as before to 0.05 mV (71.50 / 71.56 mV and 67.20 / 67.26 mV).
+
