@@ -1,5 +1,4 @@
 .include fixture.inc
-.include edges.inc
 
 * RESET
 * rst_n is pulsed at the start so that the logic sees a reset edge. It is released a quarter slot

@@ -81,7 +81,7 @@ The first cut was read as netlists and its whole-circuit runs were timed. The pl
      - serious
      - A slot counter moved into the co-simulated logic would set every non-overlap by ideal bridge delays, and at the fast corner the 5 ns gap closes after about 3.5 ns.
      - The slot timing stays in ``clkgen`` as transistors.
-     - The whole-circuit benches at every corner (``frames10``, ``sign``, the conversion and ``cal`` benches); ``frame_edges`` in ``meas/frames.py`` refuses a record whose FRAME edges are not one frame apart. ``sign`` prints the shortest non-overlap with the core's own loads (project row ``slot_gap``, at least 5 ns, not met yet).
+     - The whole-circuit benches at every corner (``frames10``, ``sign``, the conversion and ``cal`` benches); ``frame_edges`` in ``meas/frames.py`` refuses a record whose FRAME edges are not one frame apart. ``sign`` prints the shortest non-overlap with the core's own loads (project row ``slot_gap``, at least 5 ns: 5.3 to 9.4 ns over the corners since the gap delay became a chain of six long-channel inverters, ``doc/failures/slot_gap.rst``).
    * - R12
      - serious
      - A comparator clear tied to int_rst leaves the first decision after a reset on a shorted int2, and a clear that rises before the read erases the search's decision.
@@ -212,6 +212,10 @@ These came up once the converter stage was drawn and the crossings were run.
      - At ss MOS, 1.32 V, -40 C the stator switch's well on VDD leaves it in weak inversion, and the stage settles in 240 ns (``doc/failures/stator_switch_well.rst``).
      - The wells of both VREF1 switches (stator and calibration plate) are on VREF1: 100.8 ns and 77.6 deg / 78.6 dB at that crossing.
      - ``make crossings`` (``doc/crossings.rst``); ``stage_settling`` and ``stage_pm`` at every corner.
+   * - clkgen
+     - The slot gap was 1.75 to 2.60 ns against 5 ns, and two slower gap delays made whole-circuit runs stop, because a minimum inverter on a slow ramp switched inside one time step.
+     - Six long-channel inverters, each on its own 37 fF, make the gap: every node ramps in about 1 ns (``doc/failures/slot_gap.rst``).
+     - ``slot_gap`` in ``sign`` at every corner; four ``offset`` samples at ff_hot finished with and without the long runs' breakpoints.
    * - cal bench
      - TMODE changed to 10 on the last sample of the pair's 33-frame ramp, so the first calibration runs to finish had no residual figure.
      - TMODE 10 four frames later, run to 245 us (``doc/failures/cal_tmode_window.rst``). Not rerun yet.

@@ -28,4 +28,4 @@ Why one bad step ends the run
 
   From commit 823d9d6 the long runs take breakpoints through the first 2 ns of falling clock edges too (``frames10`` at tt: 2,979 Newton iterations a frame against 2,787 without them; 3,388 with 2 to 5 ns after falling edges as well). The conversion and calibration runs of that commit are in README.
 
-  The slot gap is now made by a chain of six long-channel inverters, each on its own 37 fF, so that no slow ramp drives a fast gate (``slot_gap.rst``). The long runs take breakpoints every 0.25 ns from 2 to 10 ns after each rising edge, through the chain and the end of the gap, and through the first 2 ns of each falling edge. ``offset`` takes only the rising-edge breakpoints of ``fixture.inc``: four samples at ff_hot finished that way, one of them with a single wrong step (``slot_gap.rst``).
+  The slot gap is now made by a chain of six long-channel inverters, each on its own 37 fF, so that no slow ramp drives a fast gate (``slot_gap.rst``), and ``edges.inc`` is gone: every whole-circuit bench takes only the rising-edge breakpoints of ``fixture.inc``. Four offset samples at ff_hot finished that way, one of them with a single wrong step; with breakpoints every 0.25 ns from 2 to 10 ns after rising edges and through 2 ns after falling edges all four finished without it, at 45% more iterations a frame (``slot_gap.rst``).

@@ -17,6 +17,6 @@ Fix
 
   Four offset samples at ff_hot ran twice on it. With breakpoints every 0.25 ns from 2 to 10 ns after each rising edge and through the first 2 ns of each falling edge, all four finished and read 0.020 to 0.036 of the trim half-range, at 3,757 to 3,794 Newton iterations and 1,164 to 1,169 time points a frame. With only the rising-edge breakpoints of ``fixture.inc``, all four finished at 2,548 to 2,641 iterations and 570 to 577 points a frame (the CI rehearsal of 605b3d3 read 2,606 to 2,672 on the first gap delay with its breakpoints). Samples 1, 2 and 4 read the same ramps as with the breakpoints to 0.1 mV. Sample 3 did not: at 18.19 us, at the start of slot D, int1 stepped by -3.8 mV where the run with breakpoints stepped by +25.1 mV, so its code-31 ramp read 0.0144 V a frame against 0.0217 V and its figure 0.225 against 0.024. The row (at most 0.8) is met either way. The same kind of single wrong step is the likeliest reading of ss_cold sample 2 in the CI rehearsal of 605b3d3 (0.332, its code-0 ramp half as steep as the others'), but that run was not repeated.
 
-  The long runs (``edges.inc``) keep the breakpoints, where CI's time does not bind and a wrong step would move the density. ``offset`` runs without them, so that CI keeps its time; its figures can hold such a step, and that is said beside them in README.
+  No whole-circuit bench takes breakpoints beyond the first 2 ns of each rising clock edge (``fixture.inc``) any more: the stops they were added for came from the first gap delay's slow ramp, and with them a conversion run would take about 45% longer. Their figures can hold a single wrong step like sample 3's, and README says so beside them.
 
   The conversion and calibration runs outside CI of commit 823d9d6 were made on the first gap delay and were not repeated on this one.

@@ -70,7 +70,7 @@ Full runs outside CI (`make sim`, `make cal`, or `signoff sim ... -D budget=sign
 The project needs the sign-off command `signoff` on the machine, with ngspice, Icarus Verilog, Verilator and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 
 - `make sim CORNER=tt` runs the whole circuit at +16 g (conv_p16): power-up, the trim search, then conversion. It prints the density, the prediction, the error, the mean power, the trim code, the integrator swings and the CPU cost per frame.
-- `make test` runs the measurement tests, builds the co-simulation library from the RTL, draws and extracts the converter stage, and runs `signoff run` on `signoff/charge_amp.toml` (the drawn stage alone) and then on `signoff/readout.toml`.
+- `make test` runs the measurement tests, builds the co-simulation library from the RTL, draws and extracts the converter stage, and runs `signoff run` on `signoff/charge_amp.toml` (the drawn stage alone) and on `signoff/readout.toml` side by side, printing the drawn stage's report after the readout's.
 
 `make layout` draws the converter stage (`charge_amp`, the DAC stage is the same cell) with its KLayout script and runs the kit's DRC deck, and `make pex` runs LVS and the capacitance-only extraction and merges the extracted fingers into the netlist that the readout's benches simulate (`doc/layout.rst`). `make cal CORNER=ff_hot SEED=3` runs the calibration bench on the two mismatch samples of draw 3 (any positive seed), `make forced CORNER=...` runs the core converting at -16 g with the logic levels forced (trim code 16, no search), `make crossings` runs each block's shortest bench at four crossings of the supply, temperature and process ranges (`doc/crossings.rst`), `make frames CORNER=...` times ten whole-circuit frames, `make sign CORNER=...` prints int1's step in each chop state, `make logic` runs the logic bench, and `make vth` measures the sg13_lv threshold at ss_cold. A corner or seed that does not exist stops with a one-line error before any simulation starts.
 
@@ -88,7 +88,7 @@ Every whole-circuit bench prints its analysis seconds, Newton iterations and acc
 
 The seconds a frame are ngspice's "Total analysis time", which on this machine follows wall time, not CPU: conv_zero at tt reported 11,416 s while `ps` counted about 7,800 s of CPU for it on a machine shared with up to 18 runs. They equal CPU only on an idle core. The Newton iterations a frame do not depend on the load, and they are the figure to compare.
 
-The transient settings of the whole-circuit decks are KLU, `set xtrtol=7` where XSPICE devices are present (they lower trtol to 1 otherwise), trapezoidal integration at reltol 2e-3 with chgtol 1e-15, device currents converging to 0.1 nA, a 30 ns step cap, breakpoints every 2 ns through the power-up ramp and every 0.25 ns through the first 2 ns of each rising clock edge. The long runs (conversion, calibration, `conv_forced`, `frames10`) and `offset` add breakpoints every 0.25 ns from 2 to 5 ns after each rising edge, where earlier runs stopped (`doc/failures/conversion_stops.rst`). `stage_step` and `stage_psr` take breakpoints through the first 2 ns of both clock edges.
+The transient settings of the whole-circuit decks are KLU, `set xtrtol=7` where XSPICE devices are present (they lower trtol to 1 otherwise), trapezoidal integration at reltol 2e-3 with chgtol 1e-15, device currents converging to 0.1 nA, a 30 ns step cap, breakpoints every 2 ns through the power-up ramp and every 0.25 ns through the first 2 ns of each rising clock edge. No whole-circuit bench takes more breakpoints: the ones that the long runs and `offset` took after rising edges were there for clkgen's first gap delay, whose slow ramp drove a minimum inverter, and its gap delay is now a chain of long-channel stages (`doc/failures/slot_gap.rst`). Four `offset` samples at ff_hot finished on it without them; one took a single frame's step with the wrong sign, which breakpoints every 0.25 ns from 2 to 10 ns after each rising edge removed at 45% more iterations a frame. Whole-circuit figures can therefore hold such a step. `stage_step` and `stage_psr` take breakpoints through the first 2 ns of both clock edges.
 
 At this cost the 348-frame conversion runs and the 247-frame calibration run take two hours or more each, so CI cuts them after 3 minutes (`signoff/budget-ci.toml`) and their rows stay in `signoff/pending`; `make sim`, `make cal` and `make forced` raise the time-out with `signoff/budget-full.toml`. Every other bench runs whole in CI. The CI rehearsal of 605b3d3 took 6,228 s of wall time and 28,316 s of CPU on 8 cores, with five to seven other simulations sharing the machine; The project's CI took 3,661 s for commit 24527fe, whose benches had used 24,520 s of CPU in the rehearsal of 1c5648e. Scaled by CPU, this commit's CI would take about 71 minutes, before the breakpoints added to `stage_step` and `stage_psr` after the rehearsal; that is an estimate, not a measured run.
 
