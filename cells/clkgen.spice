@@ -11,9 +11,11 @@ xi2p ck clkb VDD VDD sg13_lv_pmos w=2u l=0.13u
 * GAP
 * en is low from each rising clock edge until the delayed inverse of CLK, t3, falls. The delay is six
 * long-channel inverters, each loaded by its own 37 fF, so that every node in the chain ramps in about
-* 1 ns and no slow ramp drives a fast gate: 5.9, 6.8 and 8.3 ns from ck to t3 at ff 85 C 1.32 V,
-* tt and ss -40 C 1.08 V on a block deck. Slow ramps never reach a clock pin: they ring through
-* the threshold and clock the counter twice.
+* 1 ns and no slow ramp drives a fast gate. The slot gap at half supply with the core's loads is
+* 5.3, 6.9 and 9.4 ns at ff_hot, tt and ss_cold (sign; at least 5 ns). The first gap delay, one slow
+* ramp into a minimum inverter, gave 2 ns, and slower ramps made the simulator stop where that
+* inverter switched (doc/failures/slot_gap.rst). Slow ramps never reach a clock pin: they ring
+* through the threshold and clock the counter twice.
 xg1 ck g1 VDD VSS clkgen_delay
 xg2 g1 g2 VDD VSS clkgen_delay
 xg3 g2 g3 VDD VSS clkgen_delay
@@ -134,7 +136,7 @@ cw_chop chop VSS 2f
 cw_fr fr VSS 2f
 .ends clkgen
 
-* One stage of the gap delay: L = 0.6 um and 37 fF set about 1 ns a stage at ff 85 C
+* One stage of the gap delay: L = 0.6 um and 37 fF set about 1 ns a stage at ff 85 C, 1.4 ns at ss -40 C
 .subckt clkgen_delay A Y VDD VSS
 xn Y A VSS VSS sg13_lv_nmos w=0.3u l=0.6u
 xp Y A VDD VDD sg13_lv_pmos w=0.6u l=0.6u
