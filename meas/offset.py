@@ -7,7 +7,7 @@ from meas.post import folder, run, supply
 from meas.wave import MeasurementError, edges, read
 
 COLUMNS = ["frame", "intrst", "int1p", "int1n"] + [f"trim{bit}" for bit in range(5)]
-LAST = 5                        # slope over edges 1 to 5 after the reset
+LAST = slope.BENCH_WINDOW[1]
 
 
 def measure(argv):

@@ -5,6 +5,7 @@ from meas.wave import MeasurementError, finite
 TRIM_TOP = 31                   # five-bit trim code
 SENSE_G = 16.0                  # sensor deflection during the sense ramp
 MIN_SENSE_SLOPE = 1e-3          # V a frame, against about 70 mV at +16 g
+BENCH_WINDOW = (1, 5)           # static offset bench, edges after the reset
 
 
 def slope(y1, first, last):
@@ -36,7 +37,7 @@ def pair_slope(y1):
 
 def bench_slope(y1):
     """Ramp of the static offset bench over 4 frames."""
-    return slope(y1, 1, 5)
+    return slope(y1, *BENCH_WINDOW)
 
 
 def refer_offset(s_pair, s_16, accel_g=SENSE_G):

@@ -31,4 +31,4 @@ Why one bad step ends the run
   The slot gap is now made by a chain of six long-channel inverters, each on its own 37 fF, so that no slow ramp drives a fast gate (``slot_gap.rst``), and ``edges.inc`` is gone: every whole-circuit bench takes only the rising-edge breakpoints of ``fixture.inc``. Four offset samples at ff_hot finished that way, one of them with a single wrong step; with breakpoints every 0.25 ns from 2 to 10 ns after rising edges and through 2 ns after falling edges all four finished without it, at 45% more iterations a frame (``slot_gap.rst``).
 
 Long runs of commits 823d9d6 and a7b8e4d
-  At commit 823d9d6 (first gap delay, breakpoints through 2 to 5 ns after rising edges and the first 2 ns of falling edges), conv_p16 at ss_cold stopped at 65.80 us, 5.3 ns after a rising edge, just past the breakpoints, and the second calibration sample at ss_cold at 21.25 us, 7.4 ns after a falling edge. At commit a7b8e4d (the gap delay of six long-channel stages, only the fixture's breakpoints), conv_p16 at ss_cold stopped at 35.29 us, 10.3 ns after a rising edge. At ss_cold that is where the gap ends (9.4 ns at half supply, from about 0.5 ns after the edge) and every slot's switches close at once, so with the slow ramp gone, the slot's start is the step that fails. Breakpoints through the end of the gap at every corner would have to reach from about 5 to 11 ns after each rising edge, at about 45% more iterations a frame, which the offset samples above measured; not tried on a long run, whose cost would then pass three hours.
+  At commit 823d9d6 (first gap delay, breakpoints through 2 to 5 ns after rising edges and the first 2 ns of falling edges), conv_p16 at ss_cold stopped at 65.80 us, 5.3 ns after a rising edge, just past the breakpoints, and the second calibration sample at ss_cold at 21.25 us, 7.4 ns after a falling edge. At commit a7b8e4d (the gap delay of six long-channel stages, only the fixture's breakpoints), conv_p16 at ss_cold stopped at 35.29 us, 10.3 ns after a rising edge, and the first calibration sample at ss_cold at 43.59 us, 10.8 ns after one. At ss_cold that is where the gap ends (9.4 ns at half supply, from about 0.5 ns after the edge) and every slot's switches close at once, so with the slow ramp gone, the slot's start is the step that fails. Breakpoints through the end of the gap at every corner would have to reach from about 5 to 11 ns after each rising edge, at about 45% more iterations a frame, which the offset samples above measured; not tried on a long run, whose cost would then pass three hours.

@@ -52,6 +52,7 @@ Full runs outside CI (`make sim`, `make cal`, or `signoff sim ... -D budget=sign
 | run | deck settings | result |
 |---|---|---|
 | conv_p16 at ss_cold, commit a7b8e4d (gap delay of six long-channel stages, fixture breakpoints only) | 0.1 nA | stopped on a time step too small at 35.29 us, 10.3 ns after a rising clock edge, where the gap ends and the slot's switches close (`doc/failures/conversion_stops.rst`) |
+| cal at ss_cold, draw 1, commit a7b8e4d | 0.1 nA | sample 1 stopped on a time step too small at 43.59 us, 10.8 ns after a rising clock edge, again where the gap ends; sample 2 was cut short by a machine restart |
 | conv_p16 at ss_cold, commit 823d9d6 (stator switches' wells on VREF1, first gap delay, breakpoints 2 to 5 ns after rising edges and through 2 ns after falling edges) | 0.1 nA | stopped at 65.80 us, 5.3 ns after a rising edge |
 | cal at ss_cold, draw 1, commit 823d9d6 | same | sample 2 stopped at 21.25 us, 7.4 ns after a falling edge; sample 1 was stopped by hand for the run of a7b8e4d |
 | conv_zero at tt, commit aa0f0dd (drawn stage, clkgen wire loads) | 0.1 nA, breakpoints through the slot gap | finished, 366 frames with the search: density +0.0055 against 0 (row: within 0.02, met), trim code 16, mean power 0.730 mW, int1 -0.242 to 0.245 V, int2 -0.193 to 0.191 V; 2,702 iterations and 718 points a frame |
