@@ -54,9 +54,14 @@ frames: check-corner cosim $(SIMNET)
 sign: check-corner $(SIMNET)
 	signoff sim $(CONFIG) sign --corner $(CORNER) --out build/signoff/sign-$(CORNER)
 
-# the calibration logic's self-checking bench, as the sign-off configuration runs it
+# the calibration logic's self-checking bench, its reset test and its OpenROAD flow, as the sign-off
+# configuration runs them; a failure in one still runs the others
 logic:
-	signoff sim $(CONFIG) logic_tb --out build/signoff/logic
+	@failed=0; \
+	signoff sim $(CONFIG) logic_tb --out build/signoff/logic || failed=1; \
+	signoff sim $(CONFIG) logic_reset --out build/signoff/logic_reset || failed=1; \
+	signoff sim $(CONFIG) logic_flow --out build/signoff/logic_flow || failed=1; \
+	test $$failed -eq 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests
