@@ -30,4 +30,5 @@ LIBERTY="$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib" SIDE=max FIGURE=setup
   openroad -no_init -exit slack.tcl > slow.log 2>&1 || { cat slow.log; exit 1; }
 LIBERTY="$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" SIDE=min FIGURE=hold_slack_ns \
   openroad -no_init -exit slack.tcl > fast.log 2>&1 || { cat fast.log; exit 1; }
-grep -h '^setup_slack_ns = \|^hold_slack_ns = ' slow.log fast.log
+grep '^setup_slack_ns = ' slow.log
+grep '^hold_slack_ns = ' fast.log
