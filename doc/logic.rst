@@ -41,7 +41,7 @@ The SDC (``flow/cal_ctrl.sdc``) times the logic at the 4.096 MHz slot period (24
 Results
 -------
 
-All figures are from ``make logic`` at commit 1e88758, run on two cores (2 min 52 s in all).
+All figures are from ``make logic`` at commit edd269b, run on two cores (2 min 26 s in all). The run at commit 1e88758 gave the same figures.
 
 .. list-table::
    :header-rows: 1
