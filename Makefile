@@ -10,7 +10,7 @@ GDS := build/gds/charge_amp.gds
 EXTRACTED := build/extracted/charge_amp.spice
 SIMNET := build/extracted/charge_amp_sim.spice
 
-.PHONY: sim cal forced crossings frames sign test pytest logic cosim layout pex vth check-corner check-seed clean
+.PHONY: sim cal forced crossings frames sign model test pytest logic cosim layout pex vth check-corner check-seed clean
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
@@ -53,6 +53,10 @@ frames: check-corner cosim $(SIMNET)
 # int1's step in each chop state with the logic forced
 sign: check-corner $(SIMNET)
 	signoff sim $(CONFIG) sign --corner $(CORNER) --out build/signoff/sign-$(CORNER)
+
+# behavioural model from its own block runs at CORNER: SNDR and HD3 of a 16 g tone, 2^17 frames
+model: check-corner $(SIMNET)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model-$(CORNER)
 
 # the calibration logic's self-checking bench, as the sign-off configuration runs it
 logic:

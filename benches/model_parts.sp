@@ -1,0 +1,64 @@
+model_parts: comparator offset and bias resistor noise, for the behavioural model
+.param tclk=976.5625n nclk=32 span=48m vcm={vdd/2}
+
+* SUPPLY
+vvdd vdd 0 dc {vdd}
+vvss vss 0 0
+
+* COMPARATOR
+* The differential input ramps from -span/2 to +span/2 over nclk frames, about a common mode of
+* VDD/2 as int2 leaves it, and the latch evaluates in the first slot of each frame. The first
+* decision that sets Q gives the offset, to 1.5 mV.
+vclk clk 0 pulse(0 {vdd} 10n 1n 1n {tclk/4-1n} {tclk})
+vclkn clkn 0 pulse({vdd} 0 10n 1n 1n {tclk/4-1n} {tclk})
+vclr clr 0 0
+vdiff diff 0 pwl(0 {-span/2} {nclk*tclk} {span/2})
+bip inp 0 v={vcm + 0.5*v(diff)}
+bin inn 0 v={vcm - 0.5*v(diff)}
+rip inp inp_pin 1k
+rin inn inn_pin 1k
+xcmp vdd vss inp_pin inn_pin clk clkn clr q qb strongarm
+cq q 0 5f
+cqb qb 0 5f
+
+* BIAS RESISTORS
+* each carries 1 uA; its noise at 1 kHz is compared with that of an ideal resistor, 4kTR
+iri 0 ria dc 1u ac 1
+rri ria 0 1meg
+irp 0 rpa dc 1u ac 1
+xrp rpa 0 vss rppd w=1u l=20.2u
+irh 0 rha dc 1u ac 1
+xrh rha 0 vss rhigh w=1u l=7.3u b=1
+
+.control
+set num_threads=1
+op
+let r_value = v(rpa)/1u
+set r_rppd = $&r_value
+let r_value = v(rha)/1u
+set r_rhigh = $&r_value
+
+noise v(ria) iri dec 1 1k 10k
+setplot previous
+let kt4 = onoise_spectrum[0]^2/1meg
+set four_kt = $&kt4
+noise v(rpa) irp dec 1 1k 10k
+setplot previous
+let ratio = onoise_spectrum[0]^2/($four_kt*$r_rppd)
+echo rppd_noise_ratio = $&ratio
+noise v(rha) irh dec 1 1k 10k
+setplot previous
+let ratio = onoise_spectrum[0]^2/($four_kt*$r_rhigh)
+echo rhigh_noise_ratio = $&ratio
+
+* 32 frames, the span and the ramp as in the netlist
+tran 1n 31.25u
+let t_set = -1
+meas tran t_set when v(q)={vdd/2} rise=1
+if t_set > 0
+  let offset = (t_set/31.25u - 0.5)*48m
+  echo comparator_offset_v = $&offset
+end
+quit 0
+.endc
+.end
