@@ -14,7 +14,8 @@ from model.netlist import capacitors
 ROOT = Path(__file__).resolve().parent.parent
 STAGES = ("conv", "int1", "dac", "int2")
 NOISE_POINTS = 91               # ten a decade, 1 Hz to 1 GHz
-FIT_TOP = 1e6                   # Hz; the low-frequency terms are fitted below this
+FIT_LOW, FIT_TOP = 100.0, 1e6   # Hz; the low-frequency terms are fitted between these
+WHITE_FROM = 1e4                # Hz; the white variance is integrated from here up
 C_OTA_INPUT = 0.5e-12           # input pair gate capacitance, planning estimate
 FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
@@ -90,20 +91,22 @@ def read_spectrum(path):
 
 
 def fit_noise(frequency, density):
-    """Split an output spectrum into W + K/f + L/f^2 below 1 MHz, and integrate the rest.
+    """Split an output spectrum into W + K/f + L/f^2 from 100 Hz to 1 MHz, and integrate the rest.
 
-    L/f^2 is leakage on the summing node integrated without end, which the reset of every
-    frame removes in the clocked circuit, so only K/f (flicker) and the sampled variance of
-    what is left are kept.
+    L/f^2 is leakage onto a summing node integrated without end, and below 100 Hz the CMFB
+    holds of the static deck resonate; the reset in every frame removes both in the clocked
+    circuit. Only K/f (flicker) and the sampled variance of what is left above 10 kHz are
+    kept. White noise below 10 kHz adds under 0.01% to that variance.
     """
-    low = frequency <= FIT_TOP
-    basis = np.stack([np.ones(low.sum()), 1 / frequency[low], 1 / frequency[low] ** 2], axis=1)
-    weight = 1 / density[low]
-    terms = np.linalg.lstsq(basis * weight[:, None], density[low] * weight, rcond=None)[0]
+    fit = (frequency >= FIT_LOW) & (frequency <= FIT_TOP)
+    basis = np.stack([np.ones(fit.sum()), 1 / frequency[fit], 1 / frequency[fit] ** 2], axis=1)
+    weight = 1 / density[fit]
+    terms = np.linalg.lstsq(basis * weight[:, None], density[fit] * weight, rcond=None)[0]
     terms = np.clip(terms, 0, None)
     _, flicker, leakage = terms
-    rest = np.clip(density - flicker / frequency - leakage / frequency ** 2, 0, None)
-    white = float(np.sum(0.5 * (rest[1:] + rest[:-1]) * np.diff(frequency)))
+    high = frequency >= WHITE_FROM
+    rest = np.clip(density - flicker / frequency - leakage / frequency ** 2, 0, None)[high]
+    white = float(np.sum(0.5 * (rest[1:] + rest[:-1]) * np.diff(frequency[high])))
     return white, float(flicker)
 
 

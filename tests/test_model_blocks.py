@@ -102,6 +102,14 @@ def test_noise_fit_recovers_flicker_and_white():
     assert white == pytest.approx(3e-15 * 1e7 * math.pi / 2, rel=0.05)
 
 
+def test_noise_fit_ignores_the_holds_below_100hz():
+    frequency, density = spectrum(3e-15, 5e-10, 2e-6)
+    steep = density + 8e-5 / frequency ** 3
+    white, flicker = fit_noise(frequency, steep)
+    assert flicker == pytest.approx(5e-10, rel=0.1)
+    assert white == pytest.approx(3e-15 * 1e7 * math.pi / 2, rel=0.05)
+
+
 def test_noise_fit_tells_flicker_from_twice_as_much():
     frequency, density = spectrum(3e-15, 1e-9, 2e-6)
     assert fit_noise(frequency, density)[1] == pytest.approx(1e-9, rel=0.05)
