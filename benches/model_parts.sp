@@ -7,8 +7,8 @@ vvss vss 0 0
 
 * COMPARATOR
 * The differential input ramps from -span/2 to +span/2 over nclk frames, about a common mode of
-* VDD/2 as int2 leaves it, and the latch evaluates in the first slot of each frame. The first
-* decision that sets Q gives the offset, to 1.5 mV.
+* VDD/2 as int2 leaves it, and the latch evaluates in the first slot of each frame. The model
+* reads each decision from the record and takes the threshold that the fewest of them contradict.
 vclk clk 0 pulse(0 {vdd} 10n 1n 1n {tclk/4-1n} {tclk})
 vclkn clkn 0 pulse({vdd} 0 10n 1n 1n {tclk/4-1n} {tclk})
 vclr clr 0 0
@@ -53,12 +53,11 @@ echo rhigh_noise_ratio = $&ratio
 
 * 32 frames, the span and the ramp as in the netlist
 tran 1n 31.25u
-let t_set = -1
-meas tran t_set when v(q)={vdd/2} rise=1
-if t_set > 0
-  let offset = (t_set/31.25u - 0.5)*48m
-  echo comparator_offset_v = $&offset
-end
+set wr_singlescale
+set wr_vecnames
+let q_out = v(q)
+let input = v(diff)
+wrdata comparator.txt q_out input
 quit 0
 .endc
 .end

@@ -46,7 +46,7 @@ def swing(values):
 def measure(argv):
     if argv:
         raise MeasurementError(f"the model bench takes no arguments, got {' '.join(argv)}")
-    params = characterise(folder())
+    params, misses = characterise(folder())
     save(params, folder() / "model_params.json")
 
     # TRIM SEARCH
@@ -83,6 +83,7 @@ def measure(argv):
         "int1_gain_db": 20 * math.log10(params.gain_int1),
         "int2_gain_db": 20 * math.log10(params.gain_int2),
         "comparator_offset_mv": 1e3 * params.offset_cmp,
+        "comparator_misses": misses,
         "dac_offset_mv": 1e3 * params.offset_dac,
         "conv_noise_est_uv": 1e6 * math.sqrt(params.conv_white + frame.reset_variance(params)),
         "dac_flicker_est_uv_rthz": 1e6 * math.sqrt(params.dac_flicker),

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas.wave import MeasurementError
+from meas.wave import MeasurementError, read
 from model.frame import Params
 from model.netlist import capacitors
 
@@ -17,6 +17,9 @@ NOISE_POINTS = 91               # ten a decade, 1 Hz to 1 GHz
 FIT_LOW, FIT_TOP = 100.0, 1e6   # Hz; the low-frequency terms are fitted between these
 WHITE_FROM = 1e4                # Hz; the white variance is integrated from here up
 C_OTA_INPUT = 0.5e-12           # input pair gate capacitance, planning estimate
+FRAME = 976.5625e-9             # s
+DECISIONS = 32                  # frames of the comparator ramp
+DECIDED = 0.2                   # share of a frame after which the latch holds its decision
 FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -110,8 +113,36 @@ def fit_noise(frequency, density):
     return white, float(flicker)
 
 
+def comparator_threshold(path, vdd):
+    """Input at which the latch turns, from the decisions of the ramp, and the decisions against it.
+
+    Each frame's decision is Q a fifth of a frame after the clock rises. The threshold is the
+    middle of the input interval that the fewest decisions contradict (Q high below it, or
+    low above it); a latch without memory or noise contradicts none.
+    """
+    wave = read(path, ["q_out", "input"])
+    times = (np.arange(DECISIONS) + DECIDED) * FRAME
+    if wave["time"][-1] < times[-1]:
+        raise MeasurementError(f"{path}: the record ends at {wave['time'][-1]} s, before the last decision")
+    decided = np.interp(times, wave["time"], wave["q_out"])
+    inputs = np.interp(times, wave["time"], wave["input"])
+    if ((decided > 0.2 * vdd) & (decided < 0.8 * vdd)).any():
+        raise MeasurementError(f"{path}: Q is between the rails at a decision")
+    high = decided > vdd / 2
+    if high.all() or not high.any():
+        raise MeasurementError(f"{path}: the latch does not turn within the ramp")
+    step = (inputs[-1] - inputs[0]) / (DECISIONS - 1)
+    levels = np.concatenate([[inputs[0] - step / 2], (inputs[1:] + inputs[:-1]) / 2, [inputs[-1] + step / 2]])
+    misses = np.array([np.sum(high & (inputs < level)) + np.sum(~high & (inputs > level)) for level in levels])
+    fewest = misses.min()
+    return float(levels[misses == fewest].mean()), int(fewest)
+
+
 def characterise(folder):
-    """Block runs at the signoff corner and the capacitors of the netlist, as model parameters."""
+    """Block runs at the signoff corner and the capacitors of the netlist, as model parameters.
+
+    Returns the parameters and the number of comparator decisions that contradict its threshold.
+    """
     folder = Path(folder)
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -132,6 +163,7 @@ def characterise(folder):
     if drift > 1e-3 or abs(level - vdd / 2) > 0.1:
         raise MeasurementError(f"model_offset: the stage has not settled (drift {drift} V, common mode {level} V)")
     stage_offset = figure(offset, "dac_offset_v", "model_offset")
+    threshold, misses = comparator_threshold(folder / "comparator.txt", vdd)
 
     caps = capacitors(netlist, header, ROOT / "top" / "readout_core.spice")
     noise = {}
@@ -148,7 +180,7 @@ def characterise(folder):
     def amplifier(name):
         return 10 ** (figure(stage, f"{name}_gain_db", "model_stage") / 20)
 
-    return Params(
+    params = Params(
         vref1=number(environment("SIGNOFF_VREF1"), "SIGNOFF_VREF1"),
         vref2=number(environment("SIGNOFF_VREF2"), "SIGNOFF_VREF2"),
         vcmi=figure(stage, "vcmi_v", "model_stage"),
@@ -161,7 +193,7 @@ def characterise(folder):
         gain_int2=amplifier("int2"),
         offset_conv=stage_offset,
         offset_dac=stage_offset,
-        offset_cmp=figure(parts, "comparator_offset_v", "model_parts"),
+        offset_cmp=threshold,
         conv_white=noise["conv"][0],
         conv_flicker=noise["conv"][1],
         dac_white=noise["dac"][0],
@@ -171,3 +203,4 @@ def characterise(folder):
         int2_white=noise["int2"][0] / gain2 ** 2,
         int2_flicker=noise["int2"][1] / gain2 ** 2,
     )
+    return params, misses

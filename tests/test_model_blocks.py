@@ -11,7 +11,7 @@ import pytest
 from conftest import ROOT
 from meas.density import prediction
 from meas.wave import MeasurementError
-from model.blocks import NOISE_POINTS, figure, figures, fit_noise, read_spectrum
+from model.blocks import NOISE_POINTS, comparator_threshold, figure, figures, fit_noise, read_spectrum
 from model.density import load
 from model.frame import Params
 from model.netlist import capacitors, number
@@ -176,3 +176,42 @@ def test_bench_fails_outside_signoff(tmp_path):
     assert done.returncode != 0
     assert "SIGNOFF_HEADER" in done.stderr
     assert "sndr_db" not in done.stdout
+
+
+# COMPARATOR RAMP
+def ramp_record(path, decide, vdd=1.2):
+    frame = 976.5625e-9
+    time = np.arange(0, 32 * frame, frame / 50)
+    ramp = -24e-3 + 48e-3 * time / (32 * frame)
+    steps = (np.floor(time / frame - 0.1)).astype(int)
+    decisions = [decide(-24e-3 + 48e-3 * (k + 0.01) / 32) for k in range(32)]
+    q_out = np.array([vdd * decisions[k] if k >= 0 else 0.0 for k in steps])
+    lines = ["time q_out input"] + [f"{t:.9e} {q:.6f} {u:.9e}" for t, q, u in zip(time, q_out, ramp)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_comparator_threshold_of_a_clean_latch(tmp_path):
+    for offset in (-4.5e-3, 3.0e-3):
+        path = ramp_record(tmp_path / "comparator.txt", lambda u, offset=offset: u > offset)
+        level, misses = comparator_threshold(path, 1.2)
+        assert level == pytest.approx(offset, abs=0.8e-3)
+        assert misses == 0
+
+
+def test_comparator_threshold_counts_contradicting_decisions(tmp_path):
+    flips = {5, 27}
+    path = ramp_record(tmp_path / "comparator.txt", lambda u: (u > 0) != (round((u + 24e-3) * 32 / 48e-3) in flips))
+    level, misses = comparator_threshold(path, 1.2)
+    assert misses == 2
+    assert level == pytest.approx(0.0, abs=0.8e-3)
+
+
+def test_comparator_threshold_refuses_a_latch_that_never_turns(tmp_path):
+    path = ramp_record(tmp_path / "comparator.txt", lambda u: True)
+    with pytest.raises(MeasurementError):
+        comparator_threshold(path, 1.2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time q_out input\n0 1.2 x\n")
+    with pytest.raises(MeasurementError):
+        comparator_threshold(garbled, 1.2)
