@@ -45,6 +45,7 @@ The converter and DAC stages are simulated from the drawn converter stage (`char
 | co-simulated search through the bridges and kit buffers | code 10, done 187 frames after release, at every corner | cosim |
 | logic bench | 0 failures | logic_tb |
 | drawn converter stage | 44,960 um2, 1,135 fF of wiring, DRC clean, LVS match, planted layout fault caught by LVS; amplifying-state phase margin of the cell alone 76.1, 76.3 and 75.6 deg at tt, ss_cold and ff_hot (project row amp_pm, at least 60); `SIGNOFF PASS` | `signoff run signoff/charge_amp.toml` |
+| behavioural model, SNDR in 250 Hz of a 16 g tone (2^17 frames, noise estimated from .noise) | 66.9 dB at tt, 67.5 dB at ss_cold, 68.0 dB at ff_hot (row: at least 74; pending), with HD2 near -70 dBc from the trim residual and SNR near 72 dB; HD3 -79.0, -76.6 and -77.8 dBc (stretch: at most -90) (Behavioural model, Results) | `make model` at commit 61f6ec6 |
 | conversion, power, calibration | no row figure in CI: these runs take two hours or more and CI cuts them after 3 minutes. Outside CI, the conversion rows at 0 g and -16 g are met at tt with the search on the drawn stage (below) | `signoff/pending` |
 
 Full runs outside CI (`make sim`, `make cal`, or `signoff sim ... -D budget=signoff/budget-full.toml`):
@@ -75,7 +76,7 @@ The project needs the sign-off command `signoff` on the machine, with ngspice, I
 - `make sim CORNER=tt` runs the whole circuit at +16 g (conv_p16): power-up, the trim search, then conversion. It prints the density, the prediction, the error, the mean power, the trim code, the integrator swings and the CPU cost per frame.
 - `make test` runs the measurement tests, builds the co-simulation library from the RTL, draws and extracts the converter stage, and runs `signoff run` on `signoff/charge_amp.toml` (the drawn stage alone) and on `signoff/readout.toml` side by side, printing the drawn stage's report after the readout's.
 
-`make layout` draws the converter stage (`charge_amp`, the DAC stage is the same cell) with its KLayout script and runs the kit's DRC deck, and `make pex` runs LVS and the capacitance-only extraction and merges the extracted fingers into the netlist that the readout's benches simulate (`doc/layout.rst`). `make cal CORNER=ff_hot SEED=3` runs the calibration bench on the two mismatch samples of draw 3 (any positive seed), `make forced CORNER=...` runs the core converting at -16 g with the logic levels forced (trim code 16, no search), `make crossings` runs each block's shortest bench at four crossings of the supply, temperature and process ranges (`doc/crossings.rst`), `make frames CORNER=...` times ten whole-circuit frames, `make sign CORNER=...` prints int1's step in each chop state, `make logic` runs the logic bench, and `make vth` measures the sg13_lv threshold at ss_cold. A corner or seed that does not exist stops with a one-line error before any simulation starts.
+`make model CORNER=...` runs the behavioural model's own block runs at that corner (.op, .ac and .noise of the amplifiers, short transients of the comparator and a charge amplifier, capacitors from the netlist), the trim search, and a 2^17-frame record of a 16 g tone, and prints SNDR and HD3 with the integrator swings and the block figures. `make layout` draws the converter stage (`charge_amp`, the DAC stage is the same cell) with its KLayout script and runs the kit's DRC deck, and `make pex` runs LVS and the capacitance-only extraction and merges the extracted fingers into the netlist that the readout's benches simulate (`doc/layout.rst`). `make cal CORNER=ff_hot SEED=3` runs the calibration bench on the two mismatch samples of draw 3 (any positive seed), `make forced CORNER=...` runs the core converting at -16 g with the logic levels forced (trim code 16, no search), `make crossings` runs each block's shortest bench at four crossings of the supply, temperature and process ranges (`doc/crossings.rst`), `make frames CORNER=...` times ten whole-circuit frames, `make sign CORNER=...` prints int1's step in each chop state, `make logic` runs the logic bench, and `make vth` measures the sg13_lv threshold at ss_cold. A corner or seed that does not exist stops with a one-line error before any simulation starts.
 
 ## Simulation cost
 
@@ -104,6 +105,7 @@ At this cost the 348-frame conversion runs and the 247-frame calibration run tak
 | `rtl/cal_ctrl.sv` | trim search and test modes |
 | `benches/` | ngspice decks and the logic bench |
 | `meas/` | measurements run after each deck (density, slopes, settling) |
+| `model/` | the frame-equation model, its block runs and the model bench |
 | `tests/` | tests of the measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the sign-off configuration with four more corners, for `make crossings` outside CI |
