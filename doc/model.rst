@@ -143,6 +143,8 @@ Comparison with the transistors
 
 ``model.density.density(params, code, accel)`` returns the density that ``meas/conv.py`` would read from the model: the bits of frames 34 to 161 after the reset that follows done, corrected by int1's change over them divided by 128 times C2/Cf3 times the DAC stage output. It takes the transistor bench's own sensor, fixed plates without force and without noise. From the shell, ``python3 -m model.density --params model_params.json --trim 16 --accel 16`` prints ``model_density`` and the prediction. conv_p16 does not call it yet, so the model_agreement row stays open.
 
+With the tt parameters of the run above and trim code 16, ``python3 -m model.density`` reads -0.4430 at -16 g and +0.0055 at 0 g. The transistor runs listed in the README read -0.4448 (conv_m16, commit aa0f0dd), -0.4432 (conv_forced, commit 7a6ec99) and +0.0055 (conv_zero, commit aa0f0dd), all with code 16. These are not the row's comparison, which is at +16 g within one run.
+
 Limits
 ------
 
