@@ -1,4 +1,5 @@
 .include fixture.inc
+.include slot_edges.inc
 
 * RESET
 * rst_n is pulsed at the start so that the logic sees a reset edge. It is released a quarter slot

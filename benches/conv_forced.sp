@@ -1,6 +1,7 @@
 conv_forced: whole readout converting with the logic levels forced, trim code 16, no search
 .param accel=-16
 .include fixture.inc
+.include slot_edges.inc
 
 * LOGIC LEVELS
 * FRAME rises 3.5 slots after time zero. The bias has settled by FRAME edge 6, where the

@@ -33,8 +33,8 @@ cpad_clk clk 0 10p
 * Device currents converge to 0.1 nA, not 1 pA. At 1 pA, seven of seven whole-circuit runs at tt
 * stopped on a time step too small 52 to 88 us in, each about 3 ns after a rising clock edge; at
 * 0.1 nA they stopped there later, 84 to 266 us in. Those stops came where clkgen's first gap delay
-* drove a minimum inverter from a slow ramp; its gap delay is now a chain of six long-channel stages,
-* and the whole-circuit benches take no breakpoints beyond these (doc/failures/slot_gap.rst).
+* drove a minimum inverter from a slow ramp; its gap delay is now a chain of six long-channel stages
+* (doc/failures/slot_gap.rst). The long runs add the breakpoints of slot_edges.inc.
 .options abstol=1e-10
 * Breakpoints every 2 ns through the first 300 ns hold the step short on the power-up ramp.
 * With KLU and 5 ns steps there, Newton failed at ss_cold while the devices turned on.

@@ -1,7 +1,7 @@
 offset: offset before trim, from int1's ramp with the trim code forced to 0 and then to 31
 .param accel=0
 .include fixture.inc
-* No breakpoints beyond fixture.inc's, like every whole-circuit bench: with clkgen's gap delay of six
+* No breakpoints beyond fixture.inc's, unlike the long runs (slot_edges.inc): with clkgen's gap delay of six
 * long-channel stages, four offset samples at ff_hot finished without them, at 2,548 to 2,641 Newton
 * iterations a frame against 3,757 to 3,794 with breakpoints every 0.25 ns from 2 to 10 ns after rising
 * edges. Three read the same ramps either way; sample 3 took one frame's step with the wrong sign
