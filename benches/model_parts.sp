@@ -51,8 +51,9 @@ setplot previous
 let ratio = onoise_spectrum[0]^2/($four_kt*$r_rhigh)
 echo rhigh_noise_ratio = $&ratio
 
-* 32 frames, the span and the ramp as in the netlist
-tran 1n 31.25u
+* 32 frames, the span and the ramp as in the netlist. The step is held to 0.25 ns: with 1 ns steps the
+* latch's decisions at ff_hot on a 20 mV input came out at random.
+tran 1n 31.25u 0 0.25n
 set wr_singlescale
 set wr_vecnames
 let q_out = v(q)
