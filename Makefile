@@ -10,7 +10,7 @@ GDS := build/gds/charge_amp.gds
 EXTRACTED := build/extracted/charge_amp.spice
 SIMNET := build/extracted/charge_amp_sim.spice
 
-.PHONY: sim cal forced crossings frames sign model test pytest logic cosim layout pex vth check-corner check-seed clean
+.PHONY: sim cal forced crossings frames sign model datasheet test pytest logic cosim layout pex vth check-corner check-seed clean
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
@@ -66,6 +66,11 @@ logic:
 	signoff sim $(CONFIG) logic_reset --out build/signoff/logic_reset || failed=1; \
 	signoff sim $(CONFIG) logic_flow --out build/signoff/logic_flow || failed=1; \
 	test $$failed -eq 0
+
+# the datasheet's tables and plots from the latest whole signoff run of the readout (make test)
+RUN ?= the signoff run of the readout at commit $(shell git rev-parse --short HEAD 2>/dev/null)
+datasheet:
+	$(PYTHON) -m scripts.datasheet --values build/signoff/readout/spec/values.csv --run "$(RUN)" --out doc/datasheet
 
 pytest:
 	$(PYTHON) -m pytest -q tests

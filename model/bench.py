@@ -22,12 +22,12 @@ SEED = 1
 SEARCH_LENGTH = frame.TRIM_BITS * (frame.SEARCH_FRAMES + 1)
 
 
-def tone_record(params, code, seed):
-    """Bits and integrator swings of the 2^17-frame record of a 16 g tone, after the search."""
+def tone_record(params, code, seed, amplitude_g=TONE_G):
+    """Bits and integrator swings of the 2^17-frame record of a tone, after the search."""
     frames = SETTLE + RECORD
     noise = Noise.draw(frames, params, seed)
     time = (np.arange(frames) - SETTLE) / FRAME_RATE
-    accel = TONE_G * np.sin(2 * np.pi * TONE_BIN * FRAME_RATE / RECORD * time)
+    accel = amplitude_g * np.sin(2 * np.pi * TONE_BIN * FRAME_RATE / RECORD * time)
 
     state = State()
     start = frame.run_frames(state, params, accel[:1], 1, noise, code=code, reset=True)
