@@ -220,3 +220,37 @@ These came up once the converter stage was drawn and the crossings were run.
      - TMODE changed to 10 on the last sample of the pair's 33-frame ramp, so the first calibration runs to finish had no residual figure.
      - TMODE 10 four frames later, run to 245 us (``doc/failures/cal_tmode_window.rst``). Not rerun yet.
      - ``cal_offset`` outside CI.
+
+Model, comparator and logic flow
+--------------------------------
+
+These came up when the behavioural model, the logic's reset test and its flow were built, and in the review of those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Block
+     - Failing case
+     - Fix
+     - Covered by
+   * - strongarm
+     - The model's comparator ramp gave a 14.6 mV threshold at tt with 3 of 32 decisions against it. With the input held at +20 mV and then -20 mV the latch gave the same bit, because the NAND latch loaded xn and xp by its state; at ff_hot the 2 um tail fired the latch inside the clock edge, and the bit followed the time step (``doc/failures/comparator_memory.rst``).
+     - Equal inverter loads on xn and xp ahead of a NOR latch, and a 0.5 um tail. Thresholds -4.95, -0.45 and 1.05 mV at tt, ss_cold and ff_hot (``signoff sim signoff/readout.toml model`` at each corner, commit 77e88f6).
+     - ``comparator_offset`` (model bench, every corner)
+   * - trim_dac
+     - The search leaves one trim unit (2.7 fF) on MASS at zero offset, and any offset leaves up to one unit. The loop divides that charge by Cs+ + Cs-, which grows with x^2, so a 16 g tone carries HD2 near -70 dBc in the band, and the model's SNDR stays under 70 dB without noise.
+     - None yet. A finer trim step would reduce it.
+     - ``sndr`` (pending)
+   * - int1
+     - int1's own flicker noise is not chopped and was not in the noise budget. With the DAC stage's flicker, the model's SNR is about 72 dB at every corner.
+     - None yet.
+     - ``sndr`` (pending)
+   * - model
+     - The model's comparator offset read from a ramp with ngspice's own step control was set by the time step at ff_hot.
+     - ``model_parts.sp`` holds its step to 0.25 ns.
+     - ``comparator_offset``
+   * - cal_ctrl flow
+     - The logic is clocked by FRAME, a quarter of the slot rate. The flow times it at the slot period (244 ns), which is tighter than it needs; setup slack is 22.8 ns there.
+     - Kept, so that the outputs settle within the first slot of a frame.
+     - ``logic_setup``, ``logic_hold``
