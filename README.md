@@ -46,7 +46,7 @@ The converter and DAC stages are simulated from the drawn converter stage (`char
 | logic bench | 0 failures | logic_tb |
 | drawn converter stage | 44,960 um2, 1,135 fF of wiring, DRC clean, LVS match, planted layout fault caught by LVS; amplifying-state phase margin of the cell alone 76.1, 76.3 and 75.6 deg at tt, ss_cold and ff_hot (project row amp_pm, at least 60); `SIGNOFF PASS` | `signoff run signoff/charge_amp.toml` |
 | behavioural model, SNDR in 250 Hz of a 16 g tone (2^17 frames, noise estimated from .noise) | 66.9 dB at tt, 67.5 dB at ss_cold, 68.0 dB at ff_hot (row: at least 74; pending), with HD2 near -70 dBc from the trim residual and SNR near 72 dB; HD3 -79.0, -76.6 and -77.8 dBc (stretch: at most -90) (Behavioural model, Results) | `make model` at commit 61f6ec6 |
-| conversion, power, calibration | no row figure in CI: these runs take two hours or more and CI cuts them after 3 minutes. Outside CI, the conversion rows at 0 g and -16 g are met at tt with the search on the drawn stage (below) | `signoff/pending` |
+| conversion, power, calibration | no row figure in CI: these runs take two hours or more and CI cuts them after 1 minute. Outside CI, the conversion rows at 0 g and -16 g are met at tt with the search on the drawn stage (below) | `signoff/pending` |
 
 Full runs outside CI (`make sim`, `make cal`, or `signoff sim ... -D budget=signoff/budget-full.toml`):
 
@@ -80,7 +80,7 @@ The project needs the sign-off command `signoff` on the machine, with ngspice, I
 - `make sim CORNER=tt` runs the whole circuit at +16 g (conv_p16): power-up, the trim search, then conversion. It prints the density, the prediction, the error, the mean power, the trim code, the integrator swings and the CPU cost per frame.
 - `make test` runs the measurement tests, builds the co-simulation library from the RTL, draws and extracts the converter stage, and runs `signoff run` on `signoff/charge_amp.toml` (the drawn stage alone) and on `signoff/readout.toml` side by side, printing the drawn stage's report after the readout's.
 
-`make model CORNER=...` runs the behavioural model's own block runs at that corner (.op, .ac and .noise of the amplifiers, short transients of the comparator and a charge amplifier, capacitors from the netlist), the trim search, and a 2^17-frame record of a 16 g tone, and prints SNDR and HD3 with the integrator swings and the block figures. `make layout` draws the converter stage (`charge_amp`, the DAC stage is the same cell) with its KLayout script and runs the kit's DRC deck, and `make pex` runs LVS and the capacitance-only extraction and merges the extracted fingers into the netlist that the readout's benches simulate (`doc/layout.rst`). `make cal CORNER=ff_hot SEED=3` runs the calibration bench on the two mismatch samples of draw 3 (any positive seed), `make forced CORNER=...` runs the core converting at -16 g with the logic levels forced (trim code 16, no search), `make crossings` runs each block's shortest bench at four crossings of the supply, temperature and process ranges (`doc/crossings.rst`), `make frames CORNER=...` times ten whole-circuit frames, `make sign CORNER=...` prints int1's step in each chop state, `make logic` runs the logic bench, and `make vth` measures the sg13_lv threshold at ss_cold. A corner or seed that does not exist stops with a one-line error before any simulation starts.
+`make model CORNER=...` runs the behavioural model's own block runs at that corner (.op, .ac and .noise of the amplifiers, short transients of the comparator and a charge amplifier, capacitors from the netlist), the trim search, and a 2^17-frame record of a 16 g tone, and prints SNDR and HD3 with the integrator swings and the block figures. `make layout` draws the converter stage (`charge_amp`, the DAC stage is the same cell) with its KLayout script and runs the kit's DRC deck, and `make pex` runs LVS and the capacitance-only extraction and merges the extracted fingers into the netlist that the readout's benches simulate (`doc/layout.rst`). `make cal CORNER=ff_hot SEED=3` runs the calibration bench on the two mismatch samples of draw 3 (any positive seed), `make forced CORNER=...` runs the core converting at -16 g with the logic levels forced (trim code 16, no search), `make crossings` runs each block's shortest bench at four crossings of the supply, temperature and process ranges (`doc/crossings.rst`), `make frames CORNER=...` times ten whole-circuit frames, `make sign CORNER=...` prints int1's step in each chop state, `make logic` runs the logic bench, the reset test and the stock OpenROAD flow of cal_ctrl (`doc/logic.rst`), `make datasheet` remakes the datasheet's tables and plots from the latest `make test` (`doc/datasheet.rst`), and `make vth` measures the sg13_lv threshold at ss_cold. A corner or seed that does not exist stops with a one-line error before any simulation starts.
 
 ## Simulation cost
 
@@ -96,9 +96,9 @@ Every whole-circuit bench prints its analysis seconds, Newton iterations and acc
 
 The seconds a frame are ngspice's "Total analysis time", which on this machine follows wall time, not CPU: conv_zero at tt reported 11,416 s while `ps` counted about 7,800 s of CPU for it on a machine shared with up to 18 runs. They equal CPU only on an idle core. The Newton iterations a frame do not depend on the load, and they are the figure to compare.
 
-The transient settings of the whole-circuit decks are KLU, `set xtrtol=7` where XSPICE devices are present (they lower trtol to 1 otherwise), trapezoidal integration at reltol 2e-3 with chgtol 1e-15, device currents converging to 0.1 nA, a 30 ns step cap, breakpoints every 2 ns through the power-up ramp and every 0.25 ns through the first 2 ns of each rising clock edge. No whole-circuit bench takes more breakpoints: the ones that the long runs and `offset` took after rising edges were there for clkgen's first gap delay, whose slow ramp drove a minimum inverter, and its gap delay is now a chain of long-channel stages (`doc/failures/slot_gap.rst`). Four `offset` samples at ff_hot finished on it without them; one took a single frame's step with the wrong sign, which breakpoints every 0.25 ns from 2 to 10 ns after each rising edge removed at 45% more iterations a frame. Whole-circuit figures can therefore hold such a step. `stage_step` and `stage_psr` take breakpoints through the first 2 ns of both clock edges.
+The transient settings of the whole-circuit decks are KLU, `set xtrtol=7` where XSPICE devices are present (they lower trtol to 1 otherwise), trapezoidal integration at reltol 2e-3 with chgtol 1e-15, device currents converging to 0.1 nA, a 30 ns step cap, breakpoints every 2 ns through the power-up ramp and every 0.25 ns through the first 2 ns of each rising clock edge (`benches/fixture.inc`). The long runs (conversion, calibration, `conv_forced`, `frames10`) also take `benches/slot_edges.inc`: breakpoints every 0.25 ns from 5 to 11.75 ns after each rising edge, where the slot gap ends and every slot's switches close at once, and through the first 2 ns of each falling edge. Without them runs at tt and ss_cold stopped at the slot start; with them the stops come later but still come (`doc/failures/conversion_stops.rst`). `offset` takes only the fixture's breakpoints, because the slot-start window costs about 45% more iterations a frame; four of its samples at ff_hot finished without it, and one took a single frame's step with the wrong sign. Whole-circuit figures can therefore hold such a step. `stage_step` and `stage_psr` take breakpoints through the first 2 ns of both clock edges.
 
-At this cost the 348-frame conversion runs and the 247-frame calibration run take two hours or more each, so CI cuts them after 3 minutes (`signoff/budget-ci.toml`) and their rows stay in `signoff/pending`; `make sim`, `make cal` and `make forced` raise the time-out with `signoff/budget-full.toml`. Every other bench runs whole in CI. The CI rehearsal of 605b3d3 took 6,228 s of wall time and 28,316 s of CPU on 8 cores, with five to seven other simulations sharing the machine; The project's CI took 3,661 s for commit 24527fe, whose benches had used 24,520 s of CPU in the rehearsal of 1c5648e. Scaled by CPU, this commit's CI would take about 71 minutes, before the breakpoints added to `stage_step` and `stage_psr` after the rehearsal; that is an estimate, not a measured run.
+At this cost the 348-frame conversion runs and the 247-frame calibration run take two hours or more each, so CI cuts them after 1 minute (`signoff/budget-ci.toml`) and their rows stay in `signoff/pending`; `make sim`, `make cal` and `make forced` raise the time-out with `signoff/budget-full.toml`. Every other bench runs whole in CI. The CI rehearsal of 605b3d3 took 6,228 s of wall time and 28,316 s of CPU on 8 cores, with five to seven other simulations sharing the machine; The project's CI took 3,661 s for commit 24527fe, whose benches had used 24,520 s of CPU in the rehearsal of 1c5648e. Scaled by CPU, this commit's CI would take about 71 minutes, before the breakpoints added to `stage_step` and `stage_psr` after the rehearsal; that is an estimate, not a measured run.
 
 ## Layout of the repository
 
