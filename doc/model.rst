@@ -136,12 +136,12 @@ The SNDR row is missed at every corner, for two reasons that the model separates
 - The trim search leaves a constant charge on the summing node of at least one trim unit (2.7 fF from VREF1), because 2 code - 31 is odd once the rounding unit is parked. The loop divides it by Cs+ + Cs-, which grows with x^2, so a residual density offset D0 becomes a second harmonic of about D0 x/(4d) relative to the tone. At 16 g and one unit that is -70 dBc, in the band, and it limits the noiseless SNDR to 69 to 71 dB. With the residual set to zero and no noise the model reads SNDR 90.5 dB and HD3 -90.5 dBc at tt, the latter from the electrostatic force.
 - The noise estimate gives an SNR of about 72 dB. Taken one at a time at tt, the flicker noise of int1 (not chopped, 14 uV/rtHz at 1 Hz at its output) and of the DAC stage each limit it to 77 dB, the converter's white noise to 79 dB, its chopped flicker to 80 dB, and kT/C, reset noise and the Brownian noise together to 82 dB.
 
-int1 swings past the 0.35 V planned at ff_hot. The comparator ramp shows that the latch does not decide by its input alone. In a copy of ``benches/model_parts.sp`` at tt with the input held at -20 mV and then +20 mV for eight frames each (not kept), xn fell in every frame, so Q stayed high for both signs. The threshold in the table is the one that the fewest of the ramp's decisions contradict.
+int1 swings past the 0.35 V planned at ff_hot. The comparator ramp of these runs showed that the latch did not decide by its input alone: with the input held at -20 mV and then +20 mV for eight frames each, in a copy of ``benches/model_parts.sp`` at tt (not kept), xn fell in every frame, so Q stayed high for both signs. The latch was mended in commit 77e88f6 (``doc/failures/comparator_memory.rst``), and the ramp now runs with 0.25 ns steps. With that commit, ``signoff sim signoff/readout.toml model`` read comparator thresholds of -4.95, -0.45 and 1.05 mV at tt, ss_cold and ff_hot (2, 0 and 0 decisions against them), trim code 15 at every corner, SNDR 67.7, 67.8 and 68.1 dB, HD3 -78.2, -77.2 and -76.8 dBc, and a density error at +16 g of -0.0053, -0.0060 and -0.0045.
 
 Comparison with the transistors
 -------------------------------
 
-``model.density.density(params, code, accel)`` returns the density that ``meas/conv.py`` would read from the model: the bits of frames 34 to 161 after the reset that follows done, corrected by int1's change over them divided by 128 times C2/Cf3 times the DAC stage output. It takes the transistor bench's own sensor, fixed plates without force and without noise. From the shell, ``python3 -m model.density --params model_params.json --trim 16 --accel 16`` prints ``model_density`` and the prediction. conv_p16 does not call it yet, so the model_agreement row stays open.
+``model.density.density(params, code, accel)`` returns the density that ``meas/conv.py`` would read from the model: the bits of frames 34 to 161 after the reset that follows done, corrected by int1's change over them divided by 128 times C2/Cf3 times the DAC stage output. It takes the transistor bench's own sensor, fixed plates without force and without noise. From the shell, ``python3 -m model.density --params model_params.json --trim 16 --accel 16`` prints ``model_density`` and the prediction. conv_p16 calls it after the transistor run (``model/agree.py`` in its post), with block runs at the same corner and the trim code that the transistor search reached, and prints ``model_error``, the model's density less the transistor density. CI cuts conv_p16 before it gets there, so the model_agreement row stays open.
 
 With the tt parameters of the run above and trim code 16, ``python3 -m model.density`` reads -0.4430 at -16 g and +0.0055 at 0 g. The transistor runs listed in the README read -0.4448 (conv_m16, commit aa0f0dd), -0.4432 (conv_forced, commit 7a6ec99) and +0.0055 (conv_zero, commit aa0f0dd), all with code 16. These are not the row's comparison, which is at +16 g within one run.
 
@@ -150,5 +150,5 @@ Limits
 
 - Mismatch is not modelled, so the offsets are systematic only and the search always ends on code 15 or 16.
 - Settling, slew and clipping of the amplifiers are not modelled. The integrators never clip in the model.
-- The comparator is a threshold without noise or memory, although the ramp shows decisions that contradict any threshold at tt and ff_hot.
+- The comparator is a threshold without noise or memory. With the mended latch its ramp still gives two decisions against the threshold at tt, which is about 2 mV of resolution.
 - The trim search runs on the model's own offsets, so its code is not the transistor run's.
