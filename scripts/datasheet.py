@@ -65,9 +65,14 @@ def summary(entries):
 
 
 def source(spec, entries):
+    """Model, extracted stage, schematic, or the logic's RTL and flow."""
     if spec["figure"].startswith("model.") or spec["name"] == "model_agreement":
         return "model"
+    if spec.get("cell") == "charge_amp":
+        return "extracted converter stage, other blocks schematic"
     kinds = sorted({netlist for _, _, netlist in entries})
+    if kinds == ["configured"]:
+        return "RTL and flow"
     return " and ".join(kinds)
 
 
