@@ -74,7 +74,7 @@ Full runs outside CI (`make sim`, `make cal`, or `signoff sim ... -D budget=sign
 | conv_p16 and conv_zero at tt, commit a8f6052 | device currents to 0.1 nA | stopped at 84.1 and 114.4 us |
 | conv_m16 at tt, commit a8f6052 | device currents to 0.1 nA | search done at 182.5 us with trim code 16; stopped at 266.0 us, 84 frames into conversion. The bitstream mean over frames 33 to 83 after DONE was -0.451 against -0.448 predicted (read from the partial record with `meas/frames.py`; not the row's measure) |
 | conv_forced at tt, commit 7a6ec99 (`make forced`) | 0.1 nA, breakpoints through the slot gap | finished: density -0.4432 against -0.4483 predicted at -16 g, error +0.0051; 2,794 iterations and 718 points a frame |
-| conv_forced at ss_cold, commit 7a6ec99 | same | all 170 frames ran, but the measurement refused the record: BS read 0.54 V in the middle of slot C of frame 153, neither low nor high. Not explained yet |
+| conv_forced at ss_cold, commit 7a6ec99 | same | all 170 frames ran, but the measurement refused the record: BS read 0.54 V in the middle of slot C of frame 153, neither low nor high. Not explained; the comparator's latch has been replaced since (`doc/failures/bitstream_mid_rail.rst`) |
 | conv_forced at ff_hot, commit 7a6ec99 | same | finished: density -0.4437 against -0.4483 predicted at -16 g, error +0.0046 |
 | conv_zero, conv_m16, conv_p16 at tt with an 8 ns slot gap (commit 462109c, not kept) | same | stopped at 31.9, 10.4 and 24.8 us (`doc/failures/conversion_stops.rst`) |
 
