@@ -115,11 +115,13 @@ At this cost the 348-frame conversion runs and the 247-frame calibration run tak
 | `cells/` | one leaf block a file, hand-written SPICE |
 | `top/readout_core.spice` | the core: leaf blocks, the kit buffers that carry the logic in, wire loads |
 | `rtl/cal_ctrl.sv` | trim search and test modes |
-| `benches/` | ngspice decks and the logic bench |
+| `benches/` | ngspice decks, the logic bench and the reset test |
 | `meas/` | measurements run after each deck (density, slopes, settling) |
 | `model/` | the frame-equation model, its block runs and the model bench |
-| `tests/` | tests of the measurements |
+| `tests/` | tests of the measurements, the model and the datasheet generator; the planted faults |
+| `flow/` | the stock OpenROAD flow of cal_ctrl: configuration, SDC and the script that runs it |
+| `scripts/` | the co-simulation build and the datasheet generator |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the sign-off configuration with four more corners, for `make crossings` outside CI |
 | `layout/` | the converter stage's layout script, its PNG renderer and the finger merge for simulation |
-| `doc/` | design review, failure notes, the threshold measurement, the layout |
+| `doc/` | datasheet (with its generated tables and plots in `doc/datasheet/`), model, logic, design review, failure notes, crossings, the threshold measurement, the layout |
