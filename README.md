@@ -93,6 +93,7 @@ Every whole-circuit bench prints its analysis seconds, Newton iterations and acc
 
 | run | tt | ss_cold | ff_hot |
 |---|---|---|---|
+| frames10, 10.5 frames from power-up with `slot_edges.inc`, commit f140b9a, machine shared with four other runs | 3,922 iterations, 1,186 points, 28.8 s | 4,110, 1,208, 30.4 s | 3,756, 1,162, 28.0 s |
 | offset, 20 frames a sample, fixture breakpoints only, CI rehearsal of d338b70 | 2,932 to 3,037 iterations, 612 to 622 points, 26 to 29 s | 2,976 to 3,167, 607 to 626, 26 to 32 s | 2,512 to 2,638, 556 to 577, 23 to 26 s |
 | sign, 9.2 frames, same run | 3,115 iterations, 663 points, 29.1 s | 3,164, 666, 30.1 s | 2,787, 628, 25.6 s |
 | cal, 251 frames, with `slot_edges.inc` (ss_cold sample 1 of commit 12bad30) and without it (ff_hot sample 2 of commit cdb073c) | | 3,908 iterations, 1,067 points, 30.4 s | 2,571, 539, 18.9 s |
