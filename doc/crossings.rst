@@ -5,6 +5,8 @@ Each block's shortest bench was run once outside CI at four corners that the loc
 
 ``stage_ac``, ``stage_step`` and ``loops`` ran at commit 823d9d6, with the stator switches' wells on VREF1. ``sign`` ran at commit 2b3095c, with clkgen's gap delay of six long-channel stages; ``sign`` is the only one of these benches that holds clkgen. ``startup`` holds only bias_gen, which has not changed since commit d4642c4, where it ran.
 
+The comparator's latch changed after these runs (commit 77e88f6, ``doc/failures/comparator_memory.rst``). None of these benches makes a decision with it, and its own block run, the model's comparator ramp, has been run at the three locked corners only, not at the crossings.
+
 .. list-table::
    :header-rows: 1
 
