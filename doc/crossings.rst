@@ -5,7 +5,28 @@ Each block's shortest bench was run once outside CI at four corners that the loc
 
 ``stage_ac``, ``stage_step`` and ``loops`` ran at commit 823d9d6, with the stator switches' wells on VREF1. ``sign`` ran at commit 2b3095c, with clkgen's gap delay of six long-channel stages; ``sign`` is the only one of these benches that holds clkgen. ``startup`` holds only bias_gen, which has not changed since commit d4642c4, where it ran.
 
-The comparator's latch changed after these runs (commit 77e88f6, ``doc/failures/comparator_memory.rst``). None of these benches makes a decision with it, and its own block run, the model's comparator ramp, has been run at the three locked corners only, not at the crossings.
+The comparator's latch changed after these runs (commit 77e88f6, ``doc/failures/comparator_memory.rst``). None of the benches above makes a decision with it. The model bench, whose comparator ramp is the latch's own block run, was run afterwards at the four crossings (commit f140b9a, ``signoff sim crossings/crossings.toml model`` with each corner's temperature):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Comparator threshold, decisions against it (of 32)
+     - Model SNDR, density error at +16 g
+   * - slow_cold_high
+     - 1.05 mV, 0
+     - 67.3 dB, -0.0061
+   * - fast_hot_low
+     - 1.05 mV, 9
+     - 67.9 dB, -0.0046
+   * - slow_mos_best_passives
+     - no figure: the model's stage deck found no operating point
+     - no figure
+   * - fast_mos_worst_passives
+     - 1.05 mV, 0
+     - 66.2 dB, -0.0062
+
+At fast_hot_low nine decisions of the ramp contradict its threshold, so the latch resolves only about 7 mV there, and that case is listed in ``signoff/pending`` (``comparator_fast_hot_low``) with the stage deck's failure at slow_mos_best_passives (``model_crossing_op``). Neither has been looked into yet.
 
 .. list-table::
    :header-rows: 1
