@@ -35,4 +35,4 @@ Long runs of commits 823d9d6 and a7b8e4d
 
   At tt the same circuit (commit cdb073c) stopped in the same place: conv_p16 at 40.41 us, 7.73 ns after a rising edge, and the first calibration sample at 33.58 us, 7.86 ns after one, where the tt gap of 6.9 ns ends. The first calibration sample at ff_hot stopped at 0.733 us, 0.70 ns after a falling clock edge, while the integrators were held in reset; the falling-edge breakpoints that ``edges.inc`` gave the long runs until commit a7b8e4d would have covered that step.
 
-  Since commit 2fdb2f0 the long runs take ``benches/slot_edges.inc``: breakpoints every 0.25 ns from 5 to 11.75 ns after each rising edge, through the slot start at every corner, and through the first 2 ns of each falling edge. On the same circuit (the runs started from commit 8badd61 with that file added), conv_p16 at ss_cold ran 79 minutes of CPU, well past the 35.29 us stop, before it was stopped by hand to free the machine for CI. The first calibration sample at ff_hot ran past its stop at 0.733 us but stopped at 83.38 us, 7.18 ns after a rising edge, inside the breakpoints' window. The second calibration sample at tt without the file stopped at 112.68 us, 9.10 ns after a rising edge. So the breakpoints move the stops later but do not remove them.
+  Since commit 2fdb2f0 the long runs take ``benches/slot_edges.inc``: breakpoints every 0.25 ns from 5 to 11.75 ns after each rising edge, through the slot start at every corner, and through the first 2 ns of each falling edge. On the same circuit (the runs started from commit 8badd61 with that file added), conv_p16 at ss_cold ran 79 minutes of CPU, well past the 35.29 us stop, before it was stopped by hand to free the machine for CI. The first calibration sample at ff_hot ran past its stop at 0.733 us but stopped at 83.38 us, 7.18 ns after a rising edge, inside the breakpoints' window. The second calibration sample at tt without the file stopped at 112.68 us, 9.10 ns after a rising edge. So the breakpoints move the stops later but do not remove them. With them, conv_p16 at tt (same commit) finished all 366 frames and met its row (density error +0.0068), at 3,832 Newton iterations a frame, and the first calibration sample at ss_cold finished all 251 frames (README, full runs).

@@ -49,7 +49,7 @@ The converter and DAC stages are simulated from the drawn converter stage (`char
 | comparator threshold from the model's 48 mV ramp | -4.95 mV at tt, -0.45 mV at ss_cold, 1.05 mV at ff_hot (project row: within 8 mV) | schematic block run, model bench |
 | planted faults | all three of the readout's caught (search keeps the wrong bit: logic_bench; C1's chop sign swapped: loop_sign_chop_low; C2 halved: model_conversion_p16), and the drawn stage's crossed gate caught by LVS | `signoff run`, faults |
 | drawn converter stage | 44,960 um2, 1,135 fF of wiring, DRC clean, LVS match; amplifying-state phase margin of the cell alone 76.1, 76.3 and 75.6 deg at tt, ss_cold and ff_hot (project row amp_pm, at least 60); `SIGNOFF PASS` | extracted stage, `signoff run signoff/charge_amp.toml` |
-| conversion, power, calibration | no row figure in CI: these runs take two hours or more and CI stops them at a 1-minute time-out (3 minutes as signoff ran it in the rehearsal). Outside CI, the conversion rows at 0 g and -16 g are met at tt with the search on the drawn stage, and two calibration samples (ss_cold and ff_hot) met both calibration rows (below) | `signoff/pending` |
+| conversion, power, calibration | no row figure in CI: these runs take two hours or more and CI stops them at a 1-minute time-out (3 minutes as signoff ran it in the rehearsal). Outside CI, all three conversion rows and power are met at tt with the search on the drawn stage, and two calibration samples (ss_cold and ff_hot) met both calibration rows (below) | `signoff/pending` |
 
 Full runs outside CI (`make sim`, `make cal`, or `signoff sim ... -D budget=signoff/budget-full.toml`):
 
@@ -59,6 +59,7 @@ Full runs outside CI (`make sim`, `make cal`, or `signoff sim ... -D budget=sign
 | conv_p16 at tt, commit cdb073c (same circuit as a7b8e4d) | 0.1 nA, fixture breakpoints only | stopped on a time step too small at 40.41 us, 7.73 ns after a rising clock edge, where the gap ends at tt |
 | cal at tt and at ff_hot, draw 1, commit cdb073c | same | at tt sample 1 stopped at 33.58 us, 7.86 ns after a rising edge, and sample 2 at 112.68 us, 9.10 ns after one; at ff_hot sample 1 stopped at 0.733 us, 0.70 ns after a falling edge, during the reset |
 | cal at ff_hot, draw 1, sample 2, commit cdb073c (the comparator before commit 77e88f6) | 0.1 nA, fixture breakpoints only | finished all 251 frames: search done 187 frames after release (row: at most 192) on code 15, offset before trim +0.002 g, after trim -0.181 g (row: within 0.3 g), with a +16 g ramp of 74.7 mV a frame; 2,571 iterations and 539 points a frame. The first calibration run to give a residual |
+| conv_p16 at tt, commit 8badd61 with `benches/slot_edges.inc` (as in 2fdb2f0; the comparator before commit 77e88f6) | 0.1 nA, breakpoints through the slot start and falling edges | finished, 366 frames with the search: density 0.4551 against 0.4483 predicted, error +0.0068 (row: within 0.02, met), trim code 16, mean power 0.731 mW (row: at most 1.5, met), int1 -0.190 to 0.329 V, int2 -0.169 to 0.276 V; 3,832 iterations and 1,132 points a frame, 30.3 s of analysis a frame. The first conv_p16 run to finish |
 | cal at ss_cold, draw 1, sample 1, commit 12bad30 with `benches/slot_edges.inc` (as in 2fdb2f0; the comparator before commit 77e88f6) | 0.1 nA, breakpoints through the slot start and falling edges | finished all 251 frames: search done 187 frames after release on code 16, offset before trim -0.243 g, after trim -0.060 g (rows: at most 192 frames, within 0.3 g), +16 g ramp 66.1 mV a frame; 3,908 iterations and 1,067 points a frame, 30.4 s of analysis a frame. Sample 2 was stopped by hand to free a core |
 | cal at ff_hot, draw 1, sample 1, and conv_p16 at ss_cold, commit 8badd61 with `benches/slot_edges.inc` (as in 2fdb2f0) | 0.1 nA, breakpoints through the slot start and falling edges | the calibration sample stopped at 83.38 us, 7.18 ns after a rising edge; conv_p16 at ss_cold ran 79 minutes of CPU, past the 35.29 us stop of a7b8e4d, and was stopped by hand for CI |
 | cal at ss_cold, draw 1, commit a7b8e4d | 0.1 nA | sample 1 stopped on a time step too small at 43.59 us, 10.8 ns after a rising clock edge, again where the gap ends; sample 2 was cut short by a machine restart |
