@@ -219,7 +219,7 @@ def plots(params_path, corner, points, out, run):
 
 def model_text(corner, sndr, code, amplitudes, run):
     rows = "\n".join(f"   * - {amplitude:g}\n     - {value:.1f}" for amplitude, value in amplitudes)
-    return f"""The worst corner of the model's SNDR is {corner} ({sndr:.1f} dB at 16 g, trim code {code} from the model's own search). The plots are made from the model's block parameters of that corner in {run}. The noise of the clocked circuit is an estimate from .noise of each stage, because ngspice has no periodic noise analysis.
+    return f"""The worst corner of the model's SNDR is {corner} ({sndr:.1f} dB at 16 g, trim code {code} from the model's own search). The plots are made from the model's block parameters of that corner in {run}. The transistor points of the density plot are the full runs at tt listed in ``doc/datasheet/full_runs.csv``, each with its commit. The noise of the clocked circuit is an estimate from .noise of each stage, because ngspice has no periodic noise analysis.
 
 .. image:: datasheet/spectrum.png
    :width: 480
