@@ -14,3 +14,5 @@ Fix
   xn and xp each drive one minimum inverter, whose input load is the same on both sides in every state, and the inverters drive a NOR set-reset latch with the clear on Q's gate. The tail is 0.5 um wide, so that dn and dp fall over about 2 ns and the input pair sets the imbalance before the latch fires. With both changes and steps held to 0.25 ns, the held-input deck gave the right bit in every frame at ±20 and ±5 mV at tt, ss_cold and ff_hot, and at ±2 and ±1 mV at ff_hot. At tt two of eight frames at +2 mV and every frame at -1 mV were wrong, so the decision is resolved to about 2 mV there. These were scratch copies of ``benches/model_parts.sp``; they are not committed.
 
   The comparator clock (slot A) rises at the end of the slot gap, inside the 0.25 ns breakpoints of ``benches/slot_edges.inc`` that the long runs take. ``benches/model_parts.sp`` holds its step to 0.25 ns for the same reason.
+
+  In the loop, ``conv_forced`` with the new latch (commit f140b9a) finished at tt and ff_hot with density errors of +0.0035 and +0.0023 at -16 g, against +0.0051 and +0.0046 with the old latch (commit 7a6ec99). No run with the search has been made on the new latch yet.

@@ -59,6 +59,7 @@ Full runs outside CI (`make sim`, `make cal`, or `signoff sim ... -D budget=sign
 | conv_p16 at tt, commit cdb073c (same circuit as a7b8e4d) | 0.1 nA, fixture breakpoints only | stopped on a time step too small at 40.41 us, 7.73 ns after a rising clock edge, where the gap ends at tt |
 | cal at tt and at ff_hot, draw 1, commit cdb073c | same | at tt sample 1 stopped at 33.58 us, 7.86 ns after a rising edge, and sample 2 at 112.68 us, 9.10 ns after one; at ff_hot sample 1 stopped at 0.733 us, 0.70 ns after a falling edge, during the reset |
 | cal at ff_hot, draw 1, sample 2, commit cdb073c (the comparator before commit 77e88f6) | 0.1 nA, fixture breakpoints only | finished all 251 frames: search done 187 frames after release (row: at most 192) on code 15, offset before trim +0.002 g, after trim -0.181 g (row: within 0.3 g), with a +16 g ramp of 74.7 mV a frame; 2,571 iterations and 539 points a frame. The first calibration run to give a residual |
+| conv_forced at tt and ff_hot, commit f140b9a (the mended comparator, `slot_edges.inc`) | 0.1 nA, breakpoints through the slot start and falling edges | both finished all 170 frames: density at -16 g -0.4448 at tt and -0.4460 at ff_hot against -0.4483 predicted, errors +0.0035 and +0.0023 (trim code forced to 16); 3,907 and 3,736 iterations a frame. The loop converts with the new latch |
 | conv_p16 at tt, commit 8badd61 with `benches/slot_edges.inc` (as in 2fdb2f0; the comparator before commit 77e88f6) | 0.1 nA, breakpoints through the slot start and falling edges | finished, 366 frames with the search: density 0.4551 against 0.4483 predicted, error +0.0068 (row: within 0.02, met), trim code 16, mean power 0.731 mW (row: at most 1.5, met), int1 -0.190 to 0.329 V, int2 -0.169 to 0.276 V; 3,832 iterations and 1,132 points a frame, 30.3 s of analysis a frame. The first conv_p16 run to finish. `python3 -m model.agree` run afterwards on its record and netlist (model of commit f140b9a) read a model density of 0.4534, model_error -0.0017 (row: within 0.01) |
 | cal at ss_cold, draw 1, sample 1, commit 12bad30 with `benches/slot_edges.inc` (as in 2fdb2f0; the comparator before commit 77e88f6) | 0.1 nA, breakpoints through the slot start and falling edges | finished all 251 frames: search done 187 frames after release on code 16, offset before trim -0.243 g, after trim -0.060 g (rows: at most 192 frames, within 0.3 g), +16 g ramp 66.1 mV a frame; 3,908 iterations and 1,067 points a frame, 30.4 s of analysis a frame. Sample 2 was stopped by hand to free a core |
 | cal at ff_hot, draw 1, sample 1, and conv_p16 at ss_cold, commit 8badd61 with `benches/slot_edges.inc` (as in 2fdb2f0) | 0.1 nA, breakpoints through the slot start and falling edges | the calibration sample stopped at 83.38 us, 7.18 ns after a rising edge; conv_p16 at ss_cold ran 79 minutes of CPU, past the 35.29 us stop of a7b8e4d, and was stopped by hand for CI |
