@@ -65,6 +65,6 @@ All figures are from ``make logic`` at commit edd269b, run on two cores (2 min 2
      - 0.099 ns
      - at least 0
 
-The final layout holds 176 cells (fill aside): 37 flip-flops, 90 gates with more than one input, 9 inverters, 9 clock buffers and 3 clock inverters, and 28 buffers from timing repair, 4 of them for hold. Their area is 3,159 um2, 27% of the core. The flow's own report, with both corners loaded in one session, gives 22.835 ns of setup slack and 0.095 ns of hold slack.
+The final layout holds 176 cells (fill aside): 37 flip-flops, 90 gates with more than one input, 9 inverters, 9 clock buffers and 3 clock inverters, and 28 buffers from timing repair, 4 of them for hold. Their area is 3,159 um2, 27% of the core. The flow's own report, with both corners loaded together, gives 22.835 ns of setup slack and 0.095 ns of hold slack.
 
 The reset test was also run on a copy of commit 1e88758 in which ``done`` had lost its asynchronous clear. It printed ``unknown_outputs = 1`` (``out_bits[9]``, before any clock edge), and ``signoff sim`` marked the row missed.

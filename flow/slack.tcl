@@ -1,4 +1,4 @@
-# One corner a session, so no corner's latency leaks into another's.
+# One corner an OpenSTA run, so no corner's latency leaks into another's.
 set results $::env(RESULTS)
 read_db $results/6_final.odb
 read_liberty $::env(LIBERTY)
