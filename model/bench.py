@@ -38,6 +38,17 @@ def tone_record(params, code, seed, amplitude_g=TONE_G):
     return record
 
 
+def search_code(params):
+    """Trim code that the model's own search reaches from a fresh state."""
+    code, _ = frame.trim_search(State(), params, Noise.draw(SEARCH_LENGTH, params, SEED))
+    return code
+
+
+def band_figures(record):
+    """SNDR, SNR, HD2 and HD3 in the band from a tone record's bits."""
+    return in_band(np.array(record.bits, dtype=float), FRAME_RATE, TONE_BIN, BAND_HZ)
+
+
 def swing(values):
     values = np.asarray(values)
     return float(values.min()), float(values.max())
@@ -50,14 +61,12 @@ def measure(argv):
     save(params, folder() / "model_params.json")
 
     # TRIM SEARCH
-    state = State()
-    code, _ = frame.trim_search(state, params, Noise.draw(SEARCH_LENGTH, params, SEED))
+    code = search_code(params)
 
     # TONE, WITH AND WITHOUT NOISE
     record = tone_record(params, code, SEED)
-    tone = in_band(np.array(record.bits, dtype=float), FRAME_RATE, TONE_BIN, BAND_HZ)
-    quiet_record = tone_record(replace(params, noise=False), code, SEED)
-    quiet = in_band(np.array(quiet_record.bits, dtype=float), FRAME_RATE, TONE_BIN, BAND_HZ)
+    tone = band_figures(record)
+    quiet = band_figures(tone_record(replace(params, noise=False), code, SEED))
     int1_min, int1_max = swing(record.int1)
     int2_min, int2_max = swing(record.int2)
 

@@ -151,18 +151,17 @@ def plots(params_path, corner, points, out, run):
     import numpy as np
 
     from meas import density as dens
-    from model import bench, frame
+    from model import bench
     from model.density import density, load
-    from model.frame import FRAME_RATE, Noise, State
-    from model.spectrum import hanning, in_band
+    from model.frame import FRAME_RATE
+    from model.spectrum import power_spectrum
 
     params = load(params_path)
-    code, _ = frame.trim_search(State(), params, Noise.draw(bench.SEARCH_LENGTH, params, bench.SEED))
+    code = bench.search_code(params)
 
     # SPECTRUM AT THE WORST CORNER
     bits = np.array(bench.tone_record(params, code, bench.SEED).bits, dtype=float)
-    window = hanning(bits.size)
-    spectrum = np.abs(np.fft.rfft((2 * bits - 1) * window)) ** 2
+    spectrum = power_spectrum(2 * bits - 1)
     spectrum /= spectrum.max()
     freq = np.arange(spectrum.size) * FRAME_RATE / bits.size
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
@@ -202,8 +201,7 @@ def plots(params_path, corner, points, out, run):
     # SNDR AGAINST AMPLITUDE
     sndr = []
     for amplitude in AMPLITUDES_G:
-        bits = np.array(bench.tone_record(params, code, bench.SEED, amplitude).bits, dtype=float)
-        sndr.append(in_band(bits, FRAME_RATE, bench.TONE_BIN, bench.BAND_HZ)["sndr_db"])
+        sndr.append(bench.band_figures(bench.tone_record(params, code, bench.SEED, amplitude))["sndr_db"])
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.semilogx(AMPLITUDES_G, sndr, "o-", markersize=3)
     axis.axhline(74, color="gray", linestyle="--", linewidth=0.8)
