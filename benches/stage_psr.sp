@@ -1,16 +1,21 @@
-stage_psr: converter output moved by a 20 mV VDD step just before the sense slot, +16 g
-.param accel=16 supply_step=0
+stage_psr: converter output moved by a 20 mV VDD step, before the sense slot and inside it, +16 g
+.param accel=16 supply_step=0 step_on=10u step_off=20u
 .include stage.inc
 
 * SUPPLY STEP
 * The run starts from power-up and RST_N is released a quarter slot after the falling clock
-* edge half a frame later (on the edge itself the step control failed). The supply rises
-* 6 ns before the clock edge that opens slot B of the fifth frame after release, while the
-* converter is still reset. VCMI and VCMO follow it over about a microsecond, so the output
-* is sampled in that frame and the three after it.
+* edge half a frame later (on the edge itself the step control failed). Slot B of the fifth
+* frame after release opens at b_open. Two steps are run, each against the same run without one:
+*   before: up 6 ns before b_open, while the converter is still reset, and held; the output is
+*           sampled at the end of slot B in that frame and the three after it
+*   inside: up 100 ns into slot B, while the stage holds charge, and down again in the middle of
+*           the next frame's slot D; the output is sampled where C1 lets go of it, 0.5 ns before
+*           PH2E falls at the end of slot D, in both frames
 .param trelease={tframe/2+tslot/4} step_frame=5
-.param step_at={tframe/2+tslot/2+step_frame*tframe-6n}
-vvdd vdd 0 pwl(0 0 200n {vdd} {step_at} {vdd} {step_at+1n} {vdd+supply_step})
+.param b_open={tframe/2+tslot/2+step_frame*tframe}
+* VDD is driven by the source itself. Through 1 Ohm with 10 pF, ss_cold sample 2 stopped on a time
+* step too small at 2.45 us, 10 ns after a falling clock edge, and driven directly it ran through.
+vvdd vdd 0 pwl(0 0 200n {vdd} {step_on} {vdd} {step_on+1n} {vdd+supply_step} {step_off} {vdd+supply_step} {step_off+1n} {vdd})
 
 * CLOCK
 vclk clk_src 0 pulse(0 {vdd} {tslot/2} 1n 1n {tslot/2-1n} {tslot})
@@ -40,23 +45,42 @@ vfbsignn fbsignn vdd 0
 * Plates that no switch holds at the start have no DC level, so 1 TOhm from every node to
 * ground gives them one. It moves no node by more than a microvolt over the run.
 .option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 rshunt=1e12
-.save v(convp) v(convn) v(pa) v(pb)
+.save v(convp) v(convn) v(pa) v(pb) v(ph2e)
 
 .control
 set num_threads=1
 let quiet = vector(4)
 let moved = vector(4)
+let quiet_d = vector(2)
+let moved_d = vector(2)
 let count = 0
+let count_d = 0
 
-foreach supply 0 0.02
-  alterparam supply_step = $supply
+* cases: 0 without a step, 1 before slot B, 2 inside it
+foreach case 0 1 2
+  if $case = 0
+    alterparam supply_step = 0
+  end
+  if $case = 1
+    alterparam supply_step = 0.02
+    alterparam step_on = 5.4871640625e-6
+  end
+  if $case = 2
+    alterparam supply_step = 0.02
+    alterparam step_on = 5.5931640625e-6
+    alterparam step_off = 7.080078125e-6
+  end
   reset
-  tran 0.1n 8.7u 0 5n
+  if $case = 2
+    tran 0.1n 7.25u 0 5n
+  else
+    tran 0.1n 8.7u 0 5n
+  end
   let output = v(convp) - v(convn)
 
   * RESET RESIDUAL
   * what the output short leaves 2 ns before it opens in the step's frame, before the step
-  if $supply = 0
+  if $case = 0
     meas tran a_end when v(pa)=0.5 fall=1 td=5.4u
     let a_at = a_end - 2e-9
     meas tran reset_end find output at=$&a_at
@@ -65,31 +89,61 @@ foreach supply 0 0.02
     set residual_text = "$&residual_mv"
   end
 
-  * SAMPLES
+  * SAMPLES AT THE END OF SLOT B
   * Each is taken 2 ns before PB falls, ahead of the switch edges. PB first falls at the
   * end of the first frame after release, so the step's frame ends at its sixth fall.
-  let index = 0
-  while index < 4
-    let edge_count = index + 6
-    let nominal = 854.4921875e-9 + (index + 5)*976.5625e-9
-    let b_end = -1
-    meas tran b_end when v(pb)=0.5 fall=$&edge_count
-    let sample = 10
-    if abs(b_end - nominal) < 20e-9
-      let b_at = b_end - 2e-9
-      meas tran sample find output at=$&b_at
-    else
-      echo stage_psr: slot B ended at $&b_end, not near $&nominal
-    end
-    if abs(sample) < 1
-      if $supply = 0
-        let quiet[index] = sample
+  if $case <> 2
+    let index = 0
+    while index < 4
+      let edge_count = index + 6
+      let nominal = 854.4921875e-9 + (index + 5)*976.5625e-9
+      let b_end = -1
+      meas tran b_end when v(pb)=0.5 fall=$&edge_count
+      let sample = 10
+      if abs(b_end - nominal) < 20e-9
+        let b_at = b_end - 2e-9
+        meas tran sample find output at=$&b_at
       else
-        let moved[index] = 1e6*(sample - quiet[index])
+        echo stage_psr: slot B ended at $&b_end, not near $&nominal
       end
-      let count = count + 1
+      if abs(sample) < 1
+        if $case = 0
+          let quiet[index] = sample
+        else
+          let moved[index] = 1e6*(sample - quiet[index])
+        end
+        let count = count + 1
+      end
+      let index = index + 1
     end
-    let index = index + 1
+  end
+
+  * SAMPLES AT THE END OF SLOT D
+  * Slot D of the step's frame ends at 25.5 slots, the next at 29.5.
+  if $case <> 1
+    let index = 0
+    while index < 2
+      let nominal = (25.5 + 4*index)*244.140625e-9
+      let d_from = nominal - 20e-9
+      let d_end = -1
+      meas tran d_end when v(ph2e)=0.5 fall=1 td=$&d_from
+      let sample = 10
+      if abs(d_end - nominal) < 20e-9
+        let d_at = d_end - 0.5e-9
+        meas tran sample find output at=$&d_at
+      else
+        echo stage_psr: slot D ended at $&d_end, not near $&nominal
+      end
+      if abs(sample) < 1
+        if $case = 0
+          let quiet_d[index] = sample
+        else
+          let moved_d[index] = 1e6*(sample - quiet_d[index])
+        end
+        let count_d = count_d + 1
+      end
+      let index = index + 1
+    end
   end
 end
 
@@ -107,6 +161,17 @@ if count = 8
   echo shift_uv = $&worst
   echo shift_first_uv = $&first
   echo residual_mv = $residual_text
+end
+if count_d = 4
+  let worst_d = moved_d[0]
+  if abs(moved_d[1]) > abs(worst_d)
+    let worst_d = moved_d[1]
+  end
+  let step_frame_d = moved_d[0]
+  let next_frame_d = moved_d[1]
+  echo shift_in_slot_uv = $&worst_d
+  echo shift_in_slot_step_frame_uv = $&step_frame_d
+  echo shift_in_slot_next_frame_uv = $&next_frame_d
 end
 .endc
 .end

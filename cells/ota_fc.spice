@@ -44,16 +44,23 @@ xcbn sense_n fn cap_cmim w=18.3u l=18.3u  $ 0.5 pF
 xcbp sense_p fp cap_cmim w=18.3u l=18.3u
 
 * INPUT PAIR
+* The pair's well is tied to the tail. With the well on VDD, body effect lifted the tail by a fifth
+* of a supply step, and the pair's gate capacitance carried that onto both summing nodes.
 xmt tail IB VDD VDD sg13_lv_pmos w=120u l=2u ng=24  $ four units
-xm1 sense_n INP tail VDD sg13_lv_pmos w=80u l=0.5u ng=16  $ near weak inversion, gm 0.45 mS at ss_cold
-xm2 sense_p INN tail VDD sg13_lv_pmos w=80u l=0.5u ng=16
+xm1 sense_n INP tail tail sg13_lv_pmos w=80u l=0.5u ng=16  $ near weak inversion, gm 0.45 mS at ss_cold
+xm2 sense_p INN tail tail sg13_lv_pmos w=80u l=0.5u ng=16
 xrsn sense_n fn VSS rppd w=1u l=20.2u  $ 5.3 kOhm, 0.14 V at tt
 xrsp sense_p fp VSS rppd w=1u l=20.2u
 
 * FOLDING SINKS
-* The CMFB sets the whole sink current, four units: two from the pair and two for the output branch.
-xm3 fn cmc VSS VSS sg13_lv_nmos w=80u l=2u ng=16  $ Vdsat 0.10 to 0.17 V, 70 to 80 mV under the folding node
-xm4 fp cmc VSS VSS sg13_lv_nmos w=80u l=2u ng=16
+* Each sink carries four units, two from the pair and two for the output branch. Three are mirrored
+* from vbn, so they follow the bias current as the PMOS sources do, and the CMFB sets the fourth.
+* When the whole sink hung on cmc, a 0.3% bias current change after a supply step moved the output
+* common mode by 3 mV, because Cc reaches only a tenth of cmc's gate capacitance.
+xm3 fn vbn VSS VSS sg13_lv_nmos w=60u l=2u ng=12  $ Vdsat 0.10 to 0.17 V, 70 to 80 mV under the folding node
+xm4 fp vbn VSS VSS sg13_lv_nmos w=60u l=2u ng=12
+xm3c fn cmc VSS VSS sg13_lv_nmos w=20u l=2u ng=4  $ xm3's density, so cmc sits at vbn
+xm4c fp cmc VSS VSS sg13_lv_nmos w=20u l=2u ng=4
 
 * CASCODES AND LOADS
 xm5 OUTN gate_fn fn VSS sg13_lv_nmos w=16u l=0.5u ng=4  $ short, so its Cgs loads the gate little

@@ -220,6 +220,10 @@ These came up once the converter stage was drawn and the crossings were run.
      - TMODE changed to 10 on the last sample of the pair's 33-frame ramp, so the first calibration runs to finish had no residual figure.
      - TMODE 10 four frames later, run to 245 us (``doc/failures/cal_tmode_window.rst``). Not rerun yet.
      - ``cal_offset`` outside CI.
+   * - ota_fc
+     - A 20 mV VDD step in slot B gave 272 uV at ff_hot; bias current and body effect moved the common mode, which the MIM replica made differential.
+     - Sinks three quarters on vbn, pair well on tail (``doc/failures/psr_step_in_slot.rst``).
+     - ``supply_rejection_in_slot``
 
 Model, comparator and logic flow
 --------------------------------

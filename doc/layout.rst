@@ -23,7 +23,7 @@ The cell is built in rows. Each row has a channel of Metal4 tracks above it, one
    * - 3
      - mass switch and its dummy, reset switches, cascodes xm5 and xm6, CMFB switches and capacitors
    * - 4
-     - folding sinks xm3 and xm4, NMOS bias
+     - folding sinks xm3 and xm4 with their CMFB units xm3c and xm4c, NMOS bias
    * - 5
      - PMOS switches and bias; the boost amplifiers in a well on boost_src, xmbr in a well on boost_ref
    * - 6
@@ -38,7 +38,7 @@ The summing nodes (inp, inn) and the CMFB node (cmc) are kept to the three lowes
 Matching
 --------
 
-The input pair is one row of six devices with 0.5 um gates and 5 um fingers: a dummy, half of xm1, two halves of xm2, the other half of xm1 and a dummy (ABBA). Each half has eight fingers, so the two halves of a device are parallel devices that LVS merges into the schematic's 80 um. The dummies have drain, gate and source on VDD. The row sits in its own n-tap ring on VDD.
+The input pair is one row of six devices with 0.5 um gates and 5 um fingers: a dummy, half of xm1, two halves of xm2, the other half of xm1 and a dummy (ABBA). Each half has eight fingers, so the two halves of a device are parallel devices that LVS merges into the schematic's 80 um. The row sits in its own n-tap ring, which ties the well to the tail, and the dummies have drain, gate and source on the tail.
 
 Cf and the replica capacitor are drawn as an array of 4 rows and 5 columns. The replica (12 units of 12.24 um) fills columns 0, 2 and 4, and the Cf pair (4 units of 12.85 um each) fills columns 1 and 3, alternating by row and starting with opposite sides in the two columns. The three capacitors therefore share the array's centre. The schematic lists the same units with ``m``, which keeps each capacitor's area as before. The replica's bottom plates are one Metal5 plate and its top plates are joined on TopMetal1. Each Cf unit takes its top plate out on TopMetal2 over its own column and its bottom plate out on Metal4 in the gap beside it.
 
@@ -47,7 +47,7 @@ Wire loads
 
 The estimated wire loads of the schematic (the ``cw`` capacitors) are gone from ``charge_amp`` and ``ota_fc``, because LVS has no match for an ideal element. ``sc_int`` still simulates ``ota_fc`` as a schematic, so it now holds the OTA's own estimated loads and reaches the OTA's inner nodes by their hierarchical names (``xota.fn``). The characterisation decks under ``benches/char`` that place ``ota_fc`` alone run without these loads.
 
-The extraction finds more wiring than the estimates held, mostly in the channel tracks and the spine.
+The extraction (``make pex`` on the drawing described here) finds more wiring than the estimates held, mostly in the channel tracks and the spine.
 
 .. list-table::
    :header-rows: 1
@@ -57,21 +57,21 @@ The extraction finds more wiring than the estimates held, mostly in the channel 
      - Extracted, to all other nets and the substrate (fF)
    * - inn, inp
      - 20, 20
-     - 77.8, 80.7 (28 of it between the two)
+     - 77.4, 80.6 (28 of it between the two)
    * - rpl
      - 20
-     - 62.7
+     - 62.6
    * - OUTP, OUTN
      - 15, 15
-     - 92.1, 86.4
+     - 91.9, 86.3
    * - fn, fp
      - 35, 35
-     - 62.0, 71.6
+     - 64.3, 73.2
    * - cmc
      - 5
-     - 92.7, beside the 320 um2 of gate of xm3 and xm4
+     - 43.3, beside the 80 um2 of gate of xm3c and xm4c
 
-Magic's netlist is flat and keeps every finger as its own transistor: 195 MOS devices where the schematic has 36. Simulated as written, every bench that places both the converter and the DAC stage evaluates about 320 more PSP devices at each Newton iteration, and ``stage_ac`` took 2.2 times the CPU of the schematic. ``make pex`` therefore runs ``layout/merge_fingers.py`` after the extraction. It joins the fingers that share all four nets, the model and the length into one device with their ``ng`` and summed width and junction areas, joins MIM units on the same plates with ``m``, drops the dummies whose drain, gate and source are on one net, and keeps every wire capacitor. The readout's benches simulate that netlist (``extracted`` in ``signoff/readout.toml``): 53 devices in place of 229.
+Magic's netlist is flat and keeps every finger as its own transistor: 195 MOS devices where the schematic has 36. Simulated as written, every bench that places both the converter and the DAC stage evaluates about 320 more PSP devices at each Newton iteration, and ``stage_ac`` took 2.2 times the CPU of the schematic. ``make pex`` therefore runs ``layout/merge_fingers.py`` after the extraction. It joins the fingers that share all four nets, the model and the length into one device with their ``ng`` and summed width and junction areas, joins MIM units on the same plates with ``m``, drops the dummies whose drain, gate and source are on one net, and keeps every wire capacitor. The readout's benches simulate that netlist (``extracted`` in ``signoff/readout.toml``): 55 devices in place of 229.
 
 Results
 -------

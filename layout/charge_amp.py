@@ -292,17 +292,17 @@ def draw(path):
     y = channel(6.0 + height + 1.0)
 
     # INPUT PAIR
-    # ABBA with a dummy at each end, each half of xm1 and xm2 drawn as eight fingers; the dummies are
-    # tied off to VDD. An n-tap ring in the same well guards the row.
+    # ABBA with a dummy at each end, each half of xm1 and xm2 drawn as eight fingers. The well is the
+    # tail, so the dummies are tied off to it, and the n-tap ring that guards the row holds it there.
     base = y + 5.0
     x = x0 + 6.0
-    for drain, gate in [("VDD", "VDD"), ("sense_n", "inp"), ("sense_p", "inn"),
-                        ("sense_p", "inn"), ("sense_n", "inp"), ("VDD", "VDD")]:
-        fingers = 1 if drain == "VDD" else 8
-        x += mos("pmos", x, base, 5 * fingers, 0.5, fingers, drain, gate, "VDD" if drain == "VDD" else "tail") + 2.4
+    for drain, gate in [("tail", "tail"), ("sense_n", "inp"), ("sense_p", "inn"),
+                        ("sense_p", "inn"), ("sense_n", "inp"), ("tail", "tail")]:
+        fingers = 1 if drain == "tail" else 8
+        x += mos("pmos", x, base, 5 * fingers, 0.5, fingers, drain, gate, "tail") + 2.4
     box("NWell", x0 + 0.3, base - 3.6, x + 2.0, base + 5.0 + 2.0)
     ring(x0 + 0.6, base - 3.3, x + 1.7, base + 5.0 + 1.7, "n")
-    rise("VDD", x0 + 2.0, base + 5.0 + 1.4, "M1")
+    rise("tail", x0 + 2.0, base + 5.0 + 1.4, "M1")
 
     # SENSING RESISTORS
     x += 5.0
@@ -339,8 +339,10 @@ def draw(path):
     # FOLDING SINKS AND NMOS BIAS
     base = y + 3.0
     end, tallest = mos_row("nmos", x0 + 3.0, base, [
-        ("xm3", 80, 2, 16, "fn", "cmc", "VSS"),
-        ("xm4", 80, 2, 16, "fp", "cmc", "VSS"),
+        ("xm3", 60, 2, 12, "fn", "vbn", "VSS"),
+        ("xm3c", 20, 2, 4, "fn", "cmc", "VSS"),
+        ("xm4c", 20, 2, 4, "fp", "cmc", "VSS"),
+        ("xm4", 60, 2, 12, "fp", "vbn", "VSS"),
         ("xmnb", 10, 2, 2, "vbn", "vbn", "VSS"),
         ("xmns", 10, 2, 2, "vbpc", "vbn", "VSS"),
         ("xmln", 4.5, 2, 1, "gate_fn", "vbn", "VSS"),
