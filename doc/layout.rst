@@ -76,7 +76,7 @@ Magic's netlist is flat and keeps every finger as its own transistor: 195 MOS de
 Results
 -------
 
-``signoff run signoff/charge_amp.toml -j 2`` at commit ff381b3 gave SIGNOFF PASS in 2 min 3 s on the loaded machine.
+``signoff run signoff/charge_amp.toml``, in the CI rehearsal of commit ef31168 beside the readout's run, gave SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -84,9 +84,9 @@ Results
    * - Item
      - Result
    * - size
-     - 151.3 um x 297.2 um, 44,960 um2 (``charge_amp.area_um2``); 4,727 um2 of MIM
+     - 152.6 um x 296.0 um, 45,181 um2 (``charge_amp.area_um2``); 4,727 um2 of MIM
    * - wiring
-     - 1,135 fF in all (``charge_amp.wiring_fF``)
+     - 1,121 fF in all (``charge_amp.wiring_fF``)
    * - DRC
      - 0 errors, kit deck with the main and extra rule sets, flat, one thread; density and antenna rules not run
    * - LVS
@@ -96,7 +96,7 @@ Results
    * - amp_pm (``benches/amp_ac.sp``)
      - 76.1 deg at tt, 76.3 deg at ss_cold, 75.6 deg at ff_hot (row: at least 60)
 
-The ``amp_ac`` bench holds the extracted cell alone on the sensor and pads in its amplifying state. It feeds the bias pin with the typical 13 uA at every corner and the two references at their fractions of VDD, because ``bias_gen`` is not drawn. Its unity-gain frequency is 19.0 MHz at tt and its open-loop gain 75.0 dB.
+The ``amp_ac`` bench holds the extracted cell alone on the sensor and pads in its amplifying state. It feeds the bias pin with the typical 13 uA at every corner and the two references at their fractions of VDD, because ``bias_gen`` is not drawn. Its unity-gain frequency is 18.8 MHz at tt and its open-loop gain 74.8 dB.
 
 Readout's ``stage_ac`` was run at tt on the extracted cell (``signoff sim signoff/readout.toml stage_ac --corner tt``) and, for comparison, on the schematic (``--schematic``):
 

@@ -27,28 +27,29 @@ A ratiometric, charge-balanced capacitive readout for the accelerometer die of a
 
 ## Results
 
-The converter and DAC stages are simulated from the drawn converter stage (`charge_amp`), extracted with capacitance only and with its parallel fingers merged (`doc/layout.rst`); every other block from its schematic. signoff's table says "on the schematic" for the stage rows too, because their benches hold schematic blocks beside the extracted stage. The model's figures come from the behavioural model (`doc/model.rst`), with its parameters from block runs at the same corner. Nothing here is signed off: the verdict is `SIGNOFF OPEN` while `signoff/pending` lists unmet rows. Unless a row says otherwise, the run is the CI rehearsal of commit d338b70 (`bash .ci/run` in a fresh clone with the shared documents beside it and an empty HOME, on a machine running two or three other simulations). The datasheet's tables (`doc/datasheet.rst`) are made from the same run.
+The converter and DAC stages are simulated from the drawn converter stage (`charge_amp`), extracted with capacitance only and with its parallel fingers merged (`doc/layout.rst`); every other block from its schematic. signoff's table says "on the schematic" for the stage rows too, because their benches hold schematic blocks beside the extracted stage. The model's figures come from the behavioural model (`doc/model.rst`), with its parameters from block runs at the same corner. Nothing here is signed off: the verdict is `SIGNOFF OPEN` while `signoff/pending` lists unmet rows. Unless a row says otherwise, the run is the CI rehearsal of commit ef31168 (`bash .ci/run` in a fresh clone with the shared documents beside it and an empty HOME, on an otherwise idle machine with 8 cores). The datasheet's tables (`doc/datasheet.rst`) are made from the same run.
 
 | figure | value | source and run |
 |---|---|---|
-| converter stage phase margin, lower of the amplifying and holding states, 3 corners x 3 temperatures | 76.6 to 77.4 deg at tt, 78.3 to 79.4 deg at ss_cold, 74.9 to 75.6 deg at ff_hot (row: at least 60) | extracted stage, stage_ac |
-| charge amplifier open-loop gain, same 9 runs | 72.7 to 77.0 dB at tt, 71.3 to 76.2 dB at ss_cold, 73.5 to 77.5 dB at ff_hot (project row: at least 60) | extracted stage, stage_ac |
-| converter stage settling to 0.1% at +16 g, 9 runs | 73.9 to 80.1 ns at tt, 91.0 to 106.3 ns at ss_cold (worst at -40 C), 62.5 to 66.5 ns at ff_hot (row: at most 200) | extracted stage, stage_step |
-| supply rejection, 20 mV VDD step, 8 samples a corner | -29.4 to 33.2 uV at tt, -112.1 to 156.1 uV at ss_cold, -97.6 to -67.4 uV at ff_hot (row: within 200 uV) | extracted stage, stage_psr |
-| offset before trim, share of the trim half-range, 8 samples a corner | 0.001 to 0.094 over 23 samples (row: at most 0.8); ff_hot sample 3 gave no value, one frame of its record being five slots long, a step-control error (`signoff/pending`) | schematic, offset |
-| int1's step per frame at +16 g, feedback off, CHOP low / high | 71.50 / 71.55 mV at tt, 67.20 / 67.26 mV at ss_cold, 76.38 / 76.50 mV at ff_hot (planned 70.8; project rows 35 to 110) | schematic, sign |
-| non-overlap between slots at half supply, core's own loads | 6.87 ns at tt, 9.36 ns at ss_cold, 5.26 ns at ff_hot (project row: at least 5) | schematic, sign |
-| int1 and int2 loop phase margin | 87.2 and 78.8 deg at tt, 93.5 and 84.3 deg at ss_cold, 83.2 and 76.1 deg at ff_hot | schematic, loops |
-| int1 open-loop gain in its integrating slot | 75.1 dB at tt, 76.4 dB at ss_cold, 73.8 dB at ff_hot (project row: at least 70) | schematic, loops |
-| worst CMFB loop phase margin | 76.1 deg at tt, 72.7 deg at ss_cold, 78.2 deg at ff_hot | schematic, loops |
+| converter stage phase margin, lower of the amplifying and holding states, 3 corners x 3 temperatures | 76.5 to 77.3 deg at tt, 78.2 to 79.3 deg at ss_cold, 74.8 to 75.5 deg at ff_hot (row: at least 60) | extracted stage, stage_ac |
+| charge amplifier open-loop gain, same 9 runs | 72.0 to 77.0 dB at tt, 71.1 to 76.2 dB at ss_cold, 72.2 to 77.5 dB at ff_hot (project row: at least 60) | extracted stage, stage_ac |
+| converter stage settling to 0.1% at +16 g, 9 runs | 76.6 to 80.5 ns at tt, 98.6 to 110.3 ns at ss_cold (worst at -40 C), 58.7 to 60.6 ns at ff_hot (row: at most 200) | extracted stage, stage_step |
+| supply rejection, 20 mV VDD step 6 ns before slot B, read at the end of slot B in four frames, 8 samples a corner | -17.7 to 42.8 uV at tt, -71.3 to 149.9 uV at ss_cold, -143.8 to -113.6 uV at ff_hot (row: within 200 uV) | extracted stage, stage_psr |
+| supply rejection, 20 mV VDD step 100 ns into slot B and back in the next frame's slot D, read where C1 lets go of the output in both frames, 8 samples a corner | -69.9 to -30.6 uV at tt, -117.5 to 63.2 uV at ss_cold, -103.8 to -19.8 uV at ff_hot (project row: within 200 uV; `doc/failures/psr_step_in_slot.rst`) | extracted stage, stage_psr |
+| offset before trim, share of the trim half-range, 8 samples a corner | 0.004 to 0.062 over 23 samples (row: at most 0.8); ff_hot sample 6 gave no value, stopping on a time step too small 0.7 ns after a falling clock edge (`signoff/pending`) | schematic, offset |
+| int1's step per frame at +16 g, feedback off, CHOP low / high | 71.51 / 71.53 mV at tt, 67.24 / 67.26 mV at ss_cold, 76.33 / 76.42 mV at ff_hot (planned 70.8; project rows 35 to 110) | schematic, sign |
+| non-overlap between slots at half supply, core's own loads | 6.87 ns at tt, 9.21 ns at ss_cold, 5.26 ns at ff_hot (project row: at least 5) | schematic, sign |
+| int1 and int2 loop phase margin | 87.1 and 78.8 deg at tt, 93.3 and 84.5 deg at ss_cold, 83.3 and 76.8 deg at ff_hot | schematic, loops |
+| int1 open-loop gain in its integrating slot | 74.8 dB at tt, 76.3 dB at ss_cold, 72.1 dB at ff_hot (project row: at least 70) | schematic, loops |
+| worst CMFB loop phase margin | 81.9 deg at tt, 78.1 deg at ss_cold, 84.0 deg at ff_hot | schematic, loops |
 | bias start-up, worst of two ramps | 4.92 us at tt, 3.92 us at ss_cold, 5.08 us at ff_hot (row: at most 20) | schematic, startup |
 | co-simulated search through the bridges and kit buffers | code 10, done 187 frames after release, at every corner | schematic, cosim |
 | logic bench, reset test, flow | 0 failures; 0 unknown outputs after reset; 0 routing violations, setup slack 22.835 ns at the slow corner and hold slack 0.099 ns at the fast corner, each with a 5% derate (`doc/logic.rst`) | RTL and flow, logic_tb, logic_reset, logic_flow |
-| behavioural model, SNDR in 250 Hz of a 16 g tone (2^17 frames, noise estimated from .noise) | 67.7 dB at tt, 67.8 dB at ss_cold, 68.1 dB at ff_hot (row: at least 74; pending), with HD2 near -70 dBc from the trim residual and SNR near 72 dB; HD3 -78.2, -77.2 and -76.8 dBc (stretch: at most -90) | model |
+| behavioural model, SNDR in 250 Hz of a 16 g tone (2^17 frames, noise estimated from .noise) | 67.8 dB at tt, 67.4 dB at ss_cold, 67.8 dB at ff_hot (row: at least 74; pending), with HD2 of -70.1 to -72.2 dBc from the trim residual and SNR of 71.3 to 72.6 dB; HD3 -79.4, -77.3 and -79.4 dBc (stretch: at most -90) | model |
 | model density at +16 g less the prediction, after the model's own search | -0.0053 at tt, -0.0060 at ss_cold, -0.0045 at ff_hot (project row: within 0.02) | model |
 | comparator threshold from the model's 48 mV ramp | -4.95 mV at tt, -0.45 mV at ss_cold, 1.05 mV at ff_hot (project row: within 8 mV) | schematic block run, model bench |
 | planted faults | all three of the readout's caught (search keeps the wrong bit: logic_bench; C1's chop sign swapped: loop_sign_chop_low; C2 halved: model_conversion_p16), and the drawn stage's crossed gate caught by LVS | `signoff run`, faults |
-| drawn converter stage | 44,960 um2, 1,135 fF of wiring, DRC clean, LVS match; amplifying-state phase margin of the cell alone 76.1, 76.3 and 75.6 deg at tt, ss_cold and ff_hot (project row amp_pm, at least 60); `SIGNOFF PASS` | extracted stage, `signoff run signoff/charge_amp.toml` |
+| drawn converter stage | 45,181 um2, 1,121 fF of wiring, DRC clean, LVS match; amplifying-state phase margin of the cell alone 76.1, 76.3 and 75.6 deg at tt, ss_cold and ff_hot (project row amp_pm, at least 60); `SIGNOFF PASS` | extracted stage, `signoff run signoff/charge_amp.toml` |
 | conversion, power, calibration | no row figure in CI: these runs take two hours or more and CI stops them at a 1-minute time-out (3 minutes as signoff ran it in the rehearsal). Outside CI, all three conversion rows and power are met at tt with the search on the drawn stage, and two calibration samples (ss_cold and ff_hot) met both calibration rows (below) | `signoff/pending` |
 
 Full runs outside CI (`make sim`, `make cal`, or `signoff sim ... -D budget=signoff/budget-full.toml`):
@@ -96,6 +97,8 @@ Every whole-circuit bench prints its analysis seconds, Newton iterations and acc
 | run | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | frames10, 10.5 frames from power-up with `slot_edges.inc`, commit f140b9a, machine shared with four other runs | 3,922 iterations, 1,186 points, 28.8 s | 4,110, 1,208, 30.4 s | 3,756, 1,162, 28.0 s |
+| offset, 20 frames a sample, fixture breakpoints only, CI rehearsal of ef31168, otherwise idle machine | 2,935 to 3,105 iterations, 613 to 624 points, 11.1 to 12.2 s | 2,959 to 3,170, 607 to 626, 11.3 to 12.8 s | 2,504 to 2,624, 561 to 576, 9.7 to 11.1 s |
+| sign, 9.2 frames, same run | 3,139 iterations, 665 points, 10.4 s | 3,123, 665, 10.5 s | 2,740, 624, 9.0 s |
 | offset, 20 frames a sample, fixture breakpoints only, CI rehearsal of d338b70 | 2,932 to 3,037 iterations, 612 to 622 points, 26 to 29 s | 2,976 to 3,167, 607 to 626, 26 to 32 s | 2,512 to 2,638, 556 to 577, 23 to 26 s |
 | sign, 9.2 frames, same run | 3,115 iterations, 663 points, 29.1 s | 3,164, 666, 30.1 s | 2,787, 628, 25.6 s |
 | cal, 251 frames, with `slot_edges.inc` (ss_cold sample 1 of commit 12bad30) and without it (ff_hot sample 2 of commit cdb073c) | | 3,908 iterations, 1,067 points, 30.4 s | 2,571, 539, 18.9 s |
@@ -109,7 +112,7 @@ The seconds a frame are ngspice's "Total analysis time", which on this machine f
 
 The transient settings of the whole-circuit decks are KLU, `set xtrtol=7` where XSPICE devices are present (they lower trtol to 1 otherwise), trapezoidal integration at reltol 2e-3 with chgtol 1e-15, device currents converging to 0.1 nA, a 30 ns step cap, breakpoints every 2 ns through the power-up ramp and every 0.25 ns through the first 2 ns of each rising clock edge (`benches/fixture.inc`). The long runs (conversion, calibration, `conv_forced`, `frames10`) also take `benches/slot_edges.inc`: breakpoints every 0.25 ns from 5 to 11.75 ns after each rising edge, where the slot gap ends and every slot's switches close at once, and through the first 2 ns of each falling edge. Without them runs at tt and ss_cold stopped at the slot start; with them the stops come later but still come (`doc/failures/conversion_stops.rst`). `offset` takes only the fixture's breakpoints, because the slot-start window costs about 45% more iterations a frame; four of its samples at ff_hot finished without it, and one took a single frame's step with the wrong sign. Whole-circuit figures can therefore hold such a step. `stage_step` and `stage_psr` take breakpoints through the first 2 ns of both clock edges.
 
-At this cost the 348-frame conversion runs and the 247-frame calibration run take two hours or more each, so CI stops them at a 1-minute time-out (`signoff/budget-ci.toml`; signoff ran it as 3 minutes in the rehearsal) and their rows stay in `signoff/pending`; `make sim`, `make cal` and `make forced` raise the time-out with `signoff/budget-full.toml`. Every other bench runs whole in CI. The CI rehearsal of d338b70 took 5,321 s of wall time (89 minutes) and 32,381 s of CPU on 8 cores, with two or three of the long runs above sharing the machine for most of it, so the 75-minute aim is not met (`frame_budget` in `signoff/pending`). signoff runs most benches one after another, each with its corners and samples side by side, so `offset` (24 runs, 12,697 s of analysis time) and `stage_psr` (24 runs, about 10 minutes each at ss_cold) set most of the wall time. The project's CI took 4,716 s for commit 47cde07.
+At this cost the 348-frame conversion runs and the 247-frame calibration run take two hours or more each, so CI stops them at a 1-minute time-out (`signoff/budget-ci.toml`; signoff ran it as 3 minutes in the rehearsal) and their rows stay in `signoff/pending`; `make sim`, `make cal` and `make forced` raise the time-out with `signoff/budget-full.toml`. Every other bench runs whole in CI. The CI rehearsal of ef31168 took 2,544 s of wall time (42 minutes) and 18,861 s of CPU on 8 cores, on an otherwise idle machine, within the 75-minute aim. The time grows as the cores fall: on 2 cores the same CPU would need about 160 minutes, past CI's 120. The CI rehearsal of d338b70 took 89 minutes with two or three of the long runs above sharing the machine. signoff runs most benches one after another, each with its corners and samples side by side, so `stage_psr` (24 runs of three transients each, 22 minutes of wall time) and `offset` (24 runs, 13 minutes) set most of the wall time.
 
 ## Layout of the repository
 
