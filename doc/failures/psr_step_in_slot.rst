@@ -47,3 +47,5 @@ Fix
   After the fix the stage's output common mode still jumps about 2 mV within 1 ns of a step, but the CMFB removes it within about 30 ns. A step just before the reset ends is therefore now the harder case: the summing nodes are released with the jump on them and lose it in slot B. The step 6 ns before slot B read -122.8 uV at ff_hot with no mismatch, against -77.2 uV before the fix.
 
   In the CI rehearsal of commit ef31168 (eight samples a corner) the step inside slot B read -69.9 to -30.6 uV at tt, -117.5 to 63.2 uV at ss_cold and -103.8 to -19.8 uV at ff_hot (``supply_rejection_in_slot``), and the step before slot B -17.7 to 42.8 uV, -71.3 to 149.9 uV and -143.8 to -113.6 uV (``supply_rejection``). In the step's own frame the output moved -38.4 to -26.1 uV at tt, -71.3 to -52.9 uV at ss_cold and -17.1 to 3.0 uV at ff_hot. The rest is the return step in the next frame's slot D, while MASS is apart: -69.9 to -22.8 uV, -117.5 to 63.2 uV and -103.8 to -19.8 uV.
+
+  A step 5 ns before slot B ends, just before MASS is let go, is not in the bench. Run once as a diagnostic on copies of that rehearsal's ``stage_psr`` decks, with ngspice alone and read at the end of slot D, it moved the output by -133.1 to -128.1 uV over the eight ss_cold samples. At ff_hot with no mismatch, on the deck of the working tree that still fed VDD through 1 Ohm with 10 pF, it read -31.9 uV (-132.5 uV at ss_cold).
