@@ -70,6 +70,8 @@ echo load_vsd_v = $&load_drain
 * vsat is the model's Vds less its Vdsat, so it is the margin itself
 let margin_xm3_mv = @n.xota.xm3.nsg13_lv_nmos[vsat]*1e3
 let margin_xm4_mv = @n.xota.xm4.nsg13_lv_nmos[vsat]*1e3
+let margin_xm3c_mv = @n.xota.xm3c.nsg13_lv_nmos[vsat]*1e3
+let margin_xm4c_mv = @n.xota.xm4c.nsg13_lv_nmos[vsat]*1e3
 let margin_xm5_mv = @n.xota.xm5.nsg13_lv_nmos[vsat]*1e3
 let margin_xm6_mv = @n.xota.xm6.nsg13_lv_nmos[vsat]*1e3
 let margin_xmnb_mv = @n.xota.xmnb.nsg13_lv_nmos[vsat]*1e3
@@ -90,11 +92,13 @@ let margin_xmbt_mv = @n.xota.xmbt.nsg13_lv_pmos[vsat]*1e3
 let margin_xmbr_mv = @n.xota.xmbr.nsg13_lv_pmos[vsat]*1e3
 let margin_xmbn_mv = @n.xota.xmbn.nsg13_lv_pmos[vsat]*1e3
 let margin_xmbp_mv = @n.xota.xmbp.nsg13_lv_pmos[vsat]*1e3
-print margin_xm3_mv margin_xm4_mv margin_xm5_mv margin_xm6_mv margin_xmnb_mv margin_xmns_mv margin_xmln_mv margin_xmlp_mv
+print margin_xm3_mv margin_xm4_mv margin_xm3c_mv margin_xm4c_mv margin_xm5_mv margin_xm6_mv margin_xmnb_mv margin_xmns_mv margin_xmln_mv margin_xmlp_mv
 print margin_xmt_mv margin_xm1_mv margin_xm2_mv margin_xm7_mv margin_xm8_mv margin_xm9_mv margin_xm10_mv margin_xmib_mv margin_xmpn_mv margin_xmpd_mv margin_xmbt_mv margin_xmbr_mv margin_xmbn_mv margin_xmbp_mv
 * worst of the current sources (sinks, loads, tail and the bias mirrors)
 let source_margin = margin_xm3_mv
 let source_margin = min(source_margin, margin_xm4_mv)
+let source_margin = min(source_margin, margin_xm3c_mv)
+let source_margin = min(source_margin, margin_xm4c_mv)
 let source_margin = min(source_margin, margin_xm9_mv)
 let source_margin = min(source_margin, margin_xm10_mv)
 let source_margin = min(source_margin, margin_xmt_mv)
