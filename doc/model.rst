@@ -138,6 +138,8 @@ The SNDR row is missed at every corner, for two reasons that the model separates
 
 int1 swings past the 0.35 V planned at ff_hot. The comparator ramp of these runs showed that the latch did not decide by its input alone: with the input held at -20 mV and then +20 mV for eight frames each, in a copy of ``benches/model_parts.sp`` at tt (not kept), xn fell in every frame, so Q stayed high for both signs. The latch was mended in commit 77e88f6 (``doc/failures/comparator_memory.rst``), and the ramp now runs with 0.25 ns steps. With that commit, ``signoff sim signoff/readout.toml model`` read comparator thresholds of -4.95, -0.45 and 1.05 mV at tt, ss_cold and ff_hot (2, 0 and 0 decisions against them), trim code 15 at every corner, SNDR 67.7, 67.8 and 68.1 dB, HD3 -78.2, -77.2 and -76.8 dBc, and a density error at +16 g of -0.0053, -0.0060 and -0.0045.
 
+After the supply-rejection fix of commit ef31168 (the input pair's well on its tail, three quarters of each sink mirrored from vbn), the model bench in the CI rehearsal of commit fa24af4 read, at tt, ss_cold and ff_hot: SNDR 67.8, 67.4 and 67.8 dB, SNR 72.0, 72.6 and 71.3 dB, HD2 -71.2, -70.1 and -72.2 dBc, HD3 -79.4, -77.3 and -79.4 dBc, trim code 15 at every corner, amplifier gain 74.8, 76.3 and 72.2 dB, white noise of one converter sample with reset noise 371, 306 and 441 uV rms, and DAC stage flicker at 1 Hz of 24.4, 20.7 and 28.4 uV/rtHz. The table above predates that fix.
+
 Comparison with the transistors
 -------------------------------
 
