@@ -5,14 +5,14 @@ stage_psr: converter output moved by a 20 mV VDD step, before the sense slot and
 * SUPPLY STEP
 * The run starts from power-up and RST_N is released a quarter slot after the falling clock
 * edge half a frame later (on the edge itself the step control failed). Slot B of the fifth
-* frame after release opens at b_open. Two steps are run, each against the same run without one:
-*   before: up 6 ns before b_open, while the converter is still reset, and held; the output is
+* frame after release opens at 22.5 slots (5.4932 us). Two steps are run, each against the same
+* run without one:
+*   before: up 6 ns before slot B opens, while the converter is still reset, and held; the output is
 *           sampled at the end of slot B in that frame and the three after it
 *   inside: up 100 ns into slot B, while the stage holds charge, and down again in the middle of
 *           the next frame's slot D; the output is sampled where C1 lets go of it, 0.5 ns before
 *           PH2E falls at the end of slot D, in both frames
-.param trelease={tframe/2+tslot/4} step_frame=5
-.param b_open={tframe/2+tslot/2+step_frame*tframe}
+.param trelease={tframe/2+tslot/4}
 * VDD is driven by the source itself. Through 1 Ohm with 10 pF, ss_cold sample 2 stopped on a time
 * step too small at 2.45 us, 10 ns after a falling clock edge, and driven directly it ran through.
 vvdd vdd 0 pwl(0 0 200n {vdd} {step_on} {vdd} {step_on+1n} {vdd+supply_step} {step_off} {vdd+supply_step} {step_off+1n} {vdd})
